@@ -1,0 +1,42 @@
+# Nyadel build, simulation and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sim test pytest signoff clean
+
+all: build/nyadel_seq.spice tables
+
+# sequencer in kit cells
+build/nyadel_seq.v: rtl/nyadel_seq.sv synth/nyadel_seq.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -c synth/nyadel_seq.tcl -l build/nyadel_seq.yosys.log
+
+build/nyadel_seq.spice: build/nyadel_seq.v tools/spice_netlist.py
+	$(PYTHON) tools/spice_netlist.py $< $@
+
+# gm/ID and comparator delay tables
+tables: build/tables/.done
+
+build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.spice
+	$(PYTHON) tools/tables.py --out build/tables
+	$(PYTHON) tools/comparator_table.py --out build/tables
+	touch $@
+
+# whole circuit at typical
+sim: build/nyadel_seq.spice
+	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt
+
+test: pytest signoff
+
+pytest: build/nyadel_seq.spice
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each note is a design failure met while building Nyadel, with its cause and the fix now in the circuit.
+
+Power-on reset released early at the fast corner
+   With a 300 kOhm delay resistor PORB rose 22 ns before the end of a 1 us supply ramp, because the lower PMOS
+   threshold starts the RC earlier and the low resistor and capacitor corners shorten it.
+   The resistor was doubled to 600 kOhm.
+
+Output common mode of op-amp 2 sat 71 mV high
+   The first-stage loads, copied from op-amp 1 at 4.75 times their diode, sank more than the input pair and the
+   common-mode amplifier supplied. The ratio is 4.55 in op-amp 2.
+
+Second DC state of an integrator in reset
+   With only a switch across C1, each integrator had a second operating point in reset with X and OUT near VDD.
+   The PMOS input pair is then cut off, the first-stage loads pull the first-stage outputs low and the second stage
+   turns off. The common-mode loop has too little authority to leave it, because its injection is smaller than the
+   fixed loads. At ss op-amp 1 started into that state, with its outputs at 1.65 V 1 us after EN, and a wake of int2
+   from power-down overshot to 1.53 V before it recovered. While RST is high, X is now also held at VCM
+   (through 5 kOhm in int1), and in int1 the input, DAC and replica switches open. A first try with 100 kOhm in
+   series with the reset switch alone left the DAC connected, and its 12.5 uA through 100 kOhm drove the outputs to
+   a rail. Letting the common-mode loop steer the first-stage loads instead cured the latch but cut the
+   common-mode phase margin to 11 degrees, so it was reverted.
+
+Output common mode of op-amp 1 sat 60 mV off
+   The two sides of the common-mode pair had their drains at very different voltages. The pair was lengthened to
+   L = 1 and a diode holds the sense side's drain near the first-stage outputs.
+
+Flicker noise of the first-stage loads
+   With the NMOS loads of op-amp 1 at L = 4 the first integrator gave 32.9 uV rms. At L = 8 it gives 26.4 uV.
+
+Common-mode phase margin of op-amp 1
+   A 50 fF bypass across each sense resistor, against the common-mode pair's gate capacitance, left 45 degrees at
+   slow. A 0.4 pF bypass gives 71 degrees.
+
+Bias mirrors of int2 leaked after power-down
+   Int2 has no EN port, so its bias diode held its mirrors on through the bias line for microseconds after EN fell.
+   The bias generator now pulls IB1 and IB2 to VDD while EN is low.
+
+Bias generator without a start-up path
+   Without the start-up device the beta multiplier stays in its zero-current state after EN rises.
+   The start-up transistor injects current into the loop until the mirrors conduct.
+
+Power-on reset does not re-arm on a shallow supply dip
+   On a dip of VDD from 1.8 V to 0.7 V for 1 us with EN high, the sequencer's flip-flops kept their count and READY
+   stayed high, because the delay capacitor stays charged and the Schmitt trigger follows the supply.
+   A full supply ramp from zero is handled (``porramp``). Brown-out detection is not built.
+
+Mismatch of devices with many fingers
+   The first mismatch run of the whole circuit gave mean errors up to 5.3% of full scale at +0.25 FS, with two of
+   eight samples over 2%. The kit's mismatch term divides by the root of ``l*w*mult``, and ``m`` alone leaves
+   ``mult`` at 1, so every op-amp pair of ``m=24`` fingers drew the offset of one finger (4.5 mV for a
+   10 um by 0.6 um LVT PMOS). Each kit device with ``m`` now carries the same ``mult``, so its mismatch scales with
+   its whole area.
+
+Whole-circuit run time
+   The first whole-circuit run at typical took 4.6 CPU minutes with a 1 ns step limit, against a budget of 5.
+   Removing the sequencer from a short run cut its time by 60%, because every kit cell is evaluated at every time
+   point. Gating the sequencer's clock once READY is high did not help, for the same reason. The KLU solver, set in
+   the whole-circuit decks only because it breaks ``.noise``, took 27% off.

@@ -1,0 +1,38 @@
+* Assistant OTA: Gm = 1/R1 from the replica DAC into the integrator outputs
+
+* INP/INN are the replica DAC nodes (VREFN or VREFP). With INP low the OTA sources
+* 12.5 uA into OUTP and sinks 12.5 uA from OUTN, the current that DAC1 draws through C1.
+.subckt assist_ota VDD VSS INP INN OUTP OUTN PB
+* mult repeats m on kit devices, so that their mismatch scales with the whole area
+
+* input divider
+* Scales the replica levels by 0.75 to 0.49 V and 0.86 V, where a PMOS pair keeps its tail
+* saturated at ss 1.71 V. The capacitors compensate the divider, so that 150 kOhm does not slow the step.
+XRAP INP GP VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRBP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=149.8
+XCAP INP GP sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+XCBP GP VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XRAN INN GN VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
+XRBN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=149.8
+XCAN INN GN sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+XCBN GN VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+
+* degenerated pair
+* 15 uA a side. The 20 kOhm degeneration and the VGS difference of the pair at about 26 and 4 uA
+* set the step, 23 uA at tt against the 25 uA of DAC1.
+XMSP SP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSN SN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAP DP GP SP SP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMAN DN GN SN SN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRD SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+
+* output mirrors
+* LVT diodes stay below the pair's sources at ff; each output sink meets a fixed 15 uA source
+XMDP DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDN DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMON OUTN DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMOP OUTP DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPN OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPP OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends assist_ota

@@ -1,0 +1,1 @@
+"""Nyadel measurements and loop model."""

@@ -1,0 +1,71 @@
+# Nyadel
+
+Nyadel is a second-order, one-bit continuous-time delta-sigma modulator hard macro on SKY130.
+Clocked at 40 MHz it digitises a 200 kHz channel at an oversampling ratio of 100, for the received-power monitor of a burst-mode optical-link transceiver.
+Its bitstream feeds an on-chip decimator.
+Between bursts it powers down, and it is converting again within 2 us of EN rising.
+
+The loop filter is an active-RC CIFF chain with NRZ resistive feedback DACs, passive feedforward summing at the quantizer and a direct DAC path (DAC2) that restores the loop for half a clock of excess delay.
+The first integrator carries an assistant OTA with Gm = 1/R1, fed by a replica of the feedback DAC, which supplies the DAC current steps so that the op-amp only handles the residue.
+Full scale is ±0.5 V differential around 0.9 V, set by VREFP and VREFN.
+
+```
+            R1 20k        C1                 R2 100k      C2
+  INP/INN --/\/\--+--||--+          +-------/\/\--+--||--+
+                  |      |          |             |      |
+        DAC1 ---/\/\-- [op-amp 1]---+---+    [op-amp 2]--+--+
+       (RDAC1 20k)  [assistant OTA] |   |                   |
+        replica DAC ----^           |  40k               31.8k
+                                    |   |                   |
+                                    |   +-----> SUM <-------+
+                                    |            ^
+                          DAC2 86k -+------------+
+                                                 |
+                  StrongARM -> SR latch -> falling-edge flop -> D, DB -> DAC1, replica, DAC2
+                                                               \-> DOUT
+  bias (beta multiplier), power-on reset, wake-up sequencer (kit cells), clock gate
+```
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| `nyadel` | `ip/nyadel.spice` | Top level: wiring, kit clock gate, wire loads |
+| `nyadel_bias` | `ip/nyadel_bias.spice` | Beta multiplier on poly, start-up, power-down, two 10 uA outputs |
+| `nyadel_int1` | `ip/nyadel_int1.spice`, `ip/opamp1.spice`, `ip/assist_ota.spice` | First integrator with op-amp 1, assistant OTA, R1, DAC1, C1 |
+| `nyadel_int2` | `ip/nyadel_int2.spice`, `ip/opamp2.spice` | Second integrator |
+| `nyadel_sum` | `ip/nyadel_sum.spice` | Feedforward resistors and DAC2 |
+| `nyadel_quant` | `ip/nyadel_quant.spice` | StrongARM comparator, SR latch, retiming flop, drivers |
+| `nyadel_por` | `ip/nyadel_por.spice` | Power-on reset for the sequencer |
+| `nyadel_seq` | `rtl/nyadel_seq.sv` | Wake-up sequencer, synthesised into kit cells at build time |
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| INP, INN | analog in | 0.9 V common mode, ±0.25 V per side at full scale |
+| VREFP, VREFN, VCM | reference in | 1.15 V, 0.65 V and 0.9 V |
+| CLK | in | 40 MHz, full swing |
+| EN | in | high to convert, low to power down, asynchronous |
+| DOUT | out | bitstream, 1 for a positive input, changes after CLK falls |
+| READY | out | high once the bitstream is valid |
+
+## Results
+
+RESULTS
+
+## Using it
+
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Yosys and the SKY130 PDK under `$PDK_ROOT`.
+The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+Items not met yet are listed in `signoff/pending`, and while any stands there no release is cut.
+
+| Command | What it does |
+|---|---|
+| `make` | Synthesises the sequencer into `build/` and writes the gm/ID and comparator delay tables |
+| `make sim` | Runs the whole circuit at typical (the `wake` bench) and prints its figures |
+| `make test` | Runs the project's tests and `signoff run` on each configuration in `signoff/` |
+
+`signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`.
+The design is explained in `doc/`, with the review of the plan in `doc/design_review.rst` and the failures met along the way in `doc/design_notes.rst`.
