@@ -25,7 +25,7 @@ build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.sp
 
 # whole circuit at typical
 sim: build/nyadel_seq.spice
-	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt
+	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt --samples 0
 
 test: pytest signoff
 

@@ -59,3 +59,48 @@ Whole-circuit run time
    Removing the sequencer from a short run cut its time by 60%, because every kit cell is evaluated at every time
    point. Gating the sequencer's clock once READY is high did not help, for the same reason. The KLU solver, set in
    the whole-circuit decks only because it breaks ``.noise``, took 27% off.
+
+StrongARM tail too strong
+   With a 2 um by 0.15 um tail the comparator's common source fell to about 0.03 V, so the input pair saw 0.87 V
+   of gate-source voltage against a budget of 0.70 V. A current-limiting 0.42 um by 0.8 um tail holds the source
+   near 0.2 V at ss, and a 10 uV input is still decided in 2.95 ns.
+
+Unequal rising and falling D edges
+   The retiming flop's rise and fall delays differ, which put D's rising and falling edges 33 ps apart at tt and
+   60 ps at ss. The driver branch gates were retuned to 1.5 ps at tt and 11 ps at ss.
+
+Driver leakage in power-down
+   Standard-threshold 0.15 um PMOS in the D drivers leaked 0.31 uA at ff and 85 C, because D = 0 holds them off
+   against a low output. Kit ``clkinv`` cells, whose PMOS are high-threshold, and 0.25 um PMOS in the aligner bring
+   it to 2.8 nA.
+
+D aligner too strong
+   A doubled cross-coupled aligner between D and DB nearly latched at ss and delayed a D edge by 3 ns.
+   It stays at 0.42 um and 0.84 um.
+
+Both comparator outputs dip together
+   For small inputs both StrongARM outputs fall below the buffer threshold at once, because the PMOS threshold is
+   about 0.9 V. The SR latch still resolves correctly, but it can glitch in a cycle that keeps its state. The glitch
+   settles long before the retiming edge, so D does not see it. This is not changed.
+
+Sequencer count skipped under mismatch
+   In one of eight mismatch samples of the whole circuit, RST fell 9 clocks early and READY 16 clocks early, so the
+   counter gained counts on some increments. The sequencer's eleven flops were clocked by a ``dlclkp_1`` with no
+   clock buffering, and a slow, skewed clock edge is the likely cause, although the flops' inner nodes were not saved
+   to show it. The sequencer's clock gate is now a ``dlclkp_4``, and eight new mismatch samples gave READY at 59
+   clocks in every one.
+
+D edge late after a comparator decision (open)
+   In one of eight mismatch samples, three falling D edges arrived up to 14 ns after the falling clock edge instead of
+   0.84 ns. D and DOUT both moved about 2 ns after a rising edge, when the comparator decides, so the retiming flop's
+   output changed away from its own clock edge. The suspected cause is the SR latch resolving from the state where
+   both comparator outputs have dipped below the buffer threshold, which leaves the flop's input between the rails at
+   the falling edge. This is not fixed yet. The sample's mean error stayed within its row, and ``wake`` prints the
+   spread as ``dac_edge_spread_ps`` (3074 ps in that sample, against a budget of 5 ps).
+
+Budgets of the plan not met yet
+   These misses break no row of the specification so far, and each was measured on the block's own benches:
+   op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
+   limits its second stage; its input pair needs 0.64 V of source-gate voltage at ss, 1.71 V and -40 C against 0.60 V;
+   R1's series switch is 290 Ohm at 0.9 V at ss and -40 C, 1.5% of R1 against 1%; the assistant OTA draws 0.11 mW
+   against 0.07 mW and its current step is 8% below the DAC step; op-amp 2 has 45 to 54 dB of DC gain.

@@ -9,7 +9,7 @@ xgate CLK EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 * and its flops would otherwise burn power on every cycle.
 xpor VDD VSS PORB nyadel_por
 xready_inv READY VSS VSS VDD VDD READYB sky130_fd_sc_hd__inv_1
-xseq_gate GCLK READYB VSS VSS VDD VDD SEQCLK sky130_fd_sc_hd__dlclkp_1
+xseq_gate GCLK READYB VSS VSS VDD VDD SEQCLK sky130_fd_sc_hd__dlclkp_4
 xseq VDD VSS SEQCLK EN PORB RST READY nyadel_seq
 xbias VDD VSS EN IB1 IB2 nyadel_bias
 
@@ -31,8 +31,6 @@ cw_int1p INT1P VSS 20f
 cw_int1n INT1N VSS 20f
 cw_int2p INT2P VSS 15f
 cw_int2n INT2N VSS 15f
-cw_sump SUMP VSS 8f
-cw_sumn SUMN VSS 8f
 cw_ib1 IB1 VSS 20f
 cw_ib2 IB2 VSS 20f
 .ends nyadel

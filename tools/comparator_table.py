@@ -90,6 +90,8 @@ def delays(time, clock, latch, vdd, levels, first_edge):
     """Delay from each sampling edge to the latch output, which must flip in every cycle after the preset."""
     clock_times, clock_rising = crossings(time, clock, vdd / 2)
     rising_edges = clock_times[clock_rising]
+    if rising_edges.size == 0:
+        raise RuntimeError("the clock never rises")
     latch_times, latch_rising = crossings(time, latch, vdd / 2)
     result = []
     for cycle, level in enumerate(levels):

@@ -53,7 +53,28 @@ Full scale is ±0.5 V differential around 0.9 V, set by VREFP and VREFN.
 
 ## Results
 
-RESULTS
+The figures below come from one whole run of `signoff run signoff/nyadel.toml` on 2026-12-22, which ended `SIGNOFF OPEN` (every failing item is on the pending list).
+Each is from the schematic (transistors with estimated wire loads), since nothing is drawn yet.
+Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Bitstream mean error at +0.25 FS | at most 2 %FS | 0.38 %FS | slow |
+| Mean error over 8 mismatch samples | at most 2 %FS | 0.93 %FS | tt |
+| Time from enable to ready | at most 2 us | 1.476 us | slow |
+| Integrator swing at ready over swing later | at most 1.05 | 1.010 | tt |
+| Active power | at most 3 mW | 1.30 mW | tt |
+| Power-down current | at most 2 uA | 0.91 uA | fast, 85 C |
+| Input-referred noise, 1 Hz to 200 kHz, 85 C (estimate from .noise) | at most 35 uV | 27.2 uV | slow |
+| First-integrator phase margin | at least 55 deg | 85.8 deg | fast |
+| First-integrator common-mode phase margin | at least 45 deg | 70.9 deg | slow |
+| Second-integrator phase margin | at least 55 deg | 84.8 deg | fast |
+| Second-integrator common-mode phase margin | at least 45 deg | 78.7 deg | slow |
+| Bias start-up | at most 1 us | 0.18 us | slow |
+| Comparator offset sigma, 30 samples (stretch) | at most 5 mV | 3.76 mV | tt |
+
+The peak SNDR rows, the model's agreement with the transistors, the sequencer's logic bench and its OpenROAD flow are not built yet, and they stand in `signoff/pending` with every other open item.
+The mean error is only measured at +0.25 FS, and the noise figure is an estimate from `.noise`, because ngspice devices are silent in a transient.
 
 ## Using it
 
