@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a design failure met while building Nyadel, with its cause and the fix now in the circuit.
+Each note is a design failure met while building Nyadel, with its cause and its fix, or the plain fact that it is still open.
 
 Power-on reset released early at the fast corner
    With a 300 kOhm delay resistor PORB rose 22 ns before the end of a 1 us supply ramp, because the lower PMOS
@@ -58,7 +58,9 @@ Whole-circuit run time
    The first whole-circuit run at typical took 4.6 CPU minutes with a 1 ns step limit, against a budget of 5.
    Removing the sequencer from a short run cut its time by 60%, because every kit cell is evaluated at every time
    point. Gating the sequencer's clock once READY is high did not help, for the same reason. The KLU solver, set in
-   the whole-circuit decks only because it breaks ``.noise``, took 27% off.
+   the whole-circuit decks only because it breaks ``.noise``, took 27% off. Gear integration (next notes but one)
+   brought a run back to 4.8 CPU minutes on an idle core, and ``trtol=10`` to 4.4 minutes with the same figures.
+   Runs that share the machine with others take longer, so this budget has little margin.
 
 StrongARM tail too strong
    With a 2 um by 0.15 um tail the comparator's common source fell to about 0.03 V, so the input pair saw 0.87 V
@@ -88,15 +90,16 @@ Sequencer count skipped under mismatch
    counter gained counts on some increments. The sequencer's eleven flops were clocked by a ``dlclkp_1`` with no
    clock buffering, and a slow, skewed clock edge is the likely cause, although the flops' inner nodes were not saved
    to show it. The sequencer's clock gate is now a ``dlclkp_4``, and eight new mismatch samples gave READY at 59
-   clocks in every one.
+   clocks in every one. The trapezoidal ringing found later (next note) may have caused this failure as well, and
+   the old clock gate was not run again under Gear integration to tell the two apart.
 
-D edge late after a comparator decision (open)
+D edge late after a comparator decision
    In one of eight mismatch samples, three falling D edges arrived up to 14 ns after the falling clock edge instead of
-   0.84 ns. D and DOUT both moved about 2 ns after a rising edge, when the comparator decides, so the retiming flop's
-   output changed away from its own clock edge. The suspected cause is the SR latch resolving from the state where
-   both comparator outputs have dipped below the buffer threshold, which leaves the flop's input between the rails at
-   the falling edge. This is not fixed yet. The sample's mean error stayed within its row, and ``wake`` prints the
-   spread as ``dac_edge_spread_ps`` (3074 ps in that sample, against a budget of 5 ps).
+   0.84 ns, and ``dac_edge_spread_ps`` read 3074 against a budget of 5. D moved about 2 ns after a rising edge,
+   together with the SR latch output, and both then rang from sample to sample around ground. That ringing is the
+   trapezoidal rule's, not the circuit's, and it carried the latch's new decision through the retiming flop. The
+   same quantizer alone gave no late edge in 32 mismatch samples. The whole-circuit decks now use Gear integration,
+   and the same four samples, the failing one among them, gave at most 1.6 ps.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

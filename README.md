@@ -26,6 +26,33 @@ Full scale is ±0.5 V differential around 0.9 V, set by VREFP and VREFN.
   bias (beta multiplier), power-on reset, wake-up sequencer (kit cells), clock gate
 ```
 
+## Loop design
+
+We start from a second-order NTF with both zeros at DC and an out-of-band gain of 1.5,
+(1 - z^-1)^2 / (1 - 1.2247 z^-1 + 0.4413 z^-2), and map it to continuous time for NRZ pulses that start half a period after the sampling edge.
+That delay is fixed, because a kit flip-flop on the falling clock edge retimes the comparator's decision before it reaches the DACs.
+Matching the sampled pulse responses of the two integrators and of the direct path to 1 - 1/NTF gives the weights below (`nyadel/loop.py` derives them).
+
+| Path | Normalised weight | Circuit |
+|---|---|---|
+| First integrator | 1 / (s Ts) | R1 = RDAC1 = 20 kOhm, C1 = 1.25 pF, so R1 C1 = Ts = 25 ns |
+| Second integrator | 1 / (4.5 s Ts) | R2 = 100 kOhm, C2 = 1.125 pF |
+| Int1 into the sum | k1 = 0.7753 | 40.0 kOhm a side |
+| Int2 into the sum | k2 = 0.2166 | 31.8 kOhm a side |
+| DAC2 into the sum | k0 = 0.3606 | 86.0 kOhm a side, including its switch |
+
+In the ideal loop the integrator outputs stay within about ±0.6 V differential for sine inputs up to -3 dBFS, which leaves 0.3 V to each rail at 1.71 V.
+Both integrators invert, so int1 enters the summing node crossed.
+The quantizer only sees the sign of the summing node, so only the ratios of the three conductances matter.
+
+## Wake-up
+
+While EN is low the bias is off, the clock is gated, every DAC and input switch is open, and the integrators are held in reset.
+When EN rises the bias starts at once, the sequencer synchronises EN with two flops, holds RST for 40 clocks and raises READY 16 clocks after RST falls.
+READY therefore comes 59 clock edges (1.476 us at 40 MHz) after EN.
+A power-on reset holds the sequencer in reset while the supply ramps, because its flops would otherwise come up with a random count.
+The sequencer's clock stops once READY is high.
+
 ## Blocks
 
 | Cell | File | Contents |
