@@ -99,7 +99,8 @@ D edge late after a comparator decision
    together with the SR latch output, and both then rang from sample to sample around ground. That ringing is the
    trapezoidal rule's, not the circuit's, and it carried the latch's new decision through the retiming flop. The
    same quantizer alone gave no late edge in 32 mismatch samples. The whole-circuit decks now use Gear integration,
-   and the same four samples, the failing one among them, gave at most 1.6 ps.
+   and the same four samples, the failing one among them, gave at most 1.6 ps. In the clean-clone run of ``.ci/run`` that
+   followed, all eight samples gave at most 3.1 ps.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

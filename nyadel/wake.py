@@ -27,15 +27,15 @@ def sinc2_mean(bits):
     return float(np.dot(weights, bits) / weights.sum())
 
 
-def swing_ratio(time, positive, negative, first_edge, period):
-    """Peak differential output early after ready over its peak in the late window."""
+def swing_peaks(time, positive, negative, first_edge, period):
+    """Peak differential output in the early window after ready and in the late window."""
     differential = np.abs(positive - negative)
     early = window_peak(time, differential, first_edge, first_edge + EARLY_CYCLES * period)
     late = window_peak(time, differential, first_edge + LATE_CYCLES[0] * period,
                        first_edge + LATE_CYCLES[1] * period)
     if late <= 0:
         raise MeasurementError("the integrator output is flat in the late window")
-    return early / late
+    return early, late
 
 
 def edge_spread(clock_falls, data_edges):
@@ -72,13 +72,12 @@ def measure(columns):
     first, last = edges[0], edges[0] + CYCLES * period
 
     bits = np.where(value_at(time, columns["dout"], edges[:CYCLES]) > half, 1.0, -1.0)
-    expected = window_mean(time, columns["input"], first, last) / \
-        window_mean(time, columns["fullscale"], first, last)
+    fullscale = window_mean(time, columns["fullscale"], first, last)
+    expected = window_mean(time, columns["input"], first, last) / fullscale
     mean = sinc2_mean(bits)
     figures["bitstream_mean"] = mean
     figures["mean_error_pct"] = abs(mean - expected) * 100
 
-    fullscale = window_mean(time, columns["fullscale"], first, last)
     ideal = dict(zip(("int1", "int2"), integrator_peaks(expected, fullscale)))
     ranges_ok = True
     ratios = []
@@ -93,8 +92,8 @@ def measure(columns):
             ranges_ok = False
             print(f"wake: {name} leaves {SWING_RANGE[0]} V to {SWING_RANGE[1]} V "
                   "after READY, so no swing_ratio is given", file=sys.stderr)
-        ratios.append(swing_ratio(time, positive, negative, first, period))
-        late = window_peak(time, np.abs(positive - negative), first + LATE_CYCLES[0] * period, last)
+        early, late = swing_peaks(time, positive, negative, first, period)
+        ratios.append(early / late)
         activity.append(late / ideal[name])
     if ranges_ok:
         figures["swing_ratio"] = max(ratios)
