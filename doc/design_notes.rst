@@ -58,7 +58,7 @@ Whole-circuit run time
    The first whole-circuit run at typical took 4.6 CPU minutes with a 1 ns step limit, against a budget of 5.
    Removing the sequencer from a short run cut its time by 60%, because every kit cell is evaluated at every time
    point. Gating the sequencer's clock once READY is high did not help, for the same reason. The KLU solver, set in
-   the whole-circuit decks only because it breaks ``.noise``, took 27% off. Gear integration (next notes but one)
+   the whole-circuit decks only because it breaks ``.noise``, took 27% off. Gear integration (see the late D edge below)
    brought a run back to 4.8 CPU minutes on an idle core, and ``trtol=10`` to 4.4 minutes with the same figures.
    Runs that share the machine with others take longer, so this budget has little margin.
 
