@@ -8,7 +8,12 @@ VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
 VCMS vcms 0 {vcm}
 RVCM vcms vcm 50
-IB ib 0 10u
+VENS ens 0 {vdd}
+REN ens en 50
+XBIAS vdd 0 en ib ib2 nyadel_bias
+* int2's bias diode on the other output
+XIB2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+CWIB ib 0 20f
 
 * inputs and controls
 * D = 1 with a full-scale input, so the DAC1 current is balanced at DC
@@ -20,16 +25,14 @@ VDS ds 0 {vdd}
 RD ds d 50
 VDBS dbs 0 0
 RDB dbs db 50
-VENS ens 0 {vdd}
-REN ens en 50
 VRSTS rsts 0 0
 RRST rsts rst 50
 
 XDUT vdd 0 inp inn vrefp vrefn vcm d db en rst ib xp xn oap oan outp outn nyadel_int1
 
-* DC path across C1, bench only
-RDCP xp outp 1G
-RDCN xn outn 1G
+* DC path across C1, bench only; 10 MOhm keeps the outputs near VCM against nA of imbalance
+RDCP xp outp 10Meg
+RDCN xn outn 10Meg
 
 * next stage: int2 input resistor and summing resistor, each to a 0.9 V node
 VVG2 vg2 0 {vcm}
@@ -49,6 +52,9 @@ ITN 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
+op
+let bias_ua = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] * 1e6
+print bias_ua v(outp) v(outn) v(xp) v(xn)
 save v(oap) v(oan) v(outp) v(outn) i(vtp) i(vtn)
 
 * differential: probes in opposite senses

@@ -8,7 +8,12 @@ VREFNS vrefns 0 {vrefn}
 RREFN vrefns vrefn 50
 VCMS vcms 0 {vcm}
 RVCM vcms vcm 50
-IB ib 0 10u
+VENS ens 0 {vdd}
+REN ens en 50
+XBIAS vdd 0 en ib ib2 nyadel_bias
+* int2's bias diode on the other output
+XIB2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+CWIB ib 0 20f
 
 * differential input
 * A full-scale input against D = 1 leaves no DC current in C1
@@ -23,8 +28,6 @@ VDS ds 0 {vdd}
 RD ds d 50
 VDBS dbs 0 0
 RDB dbs db 50
-VENS ens 0 {vdd}
-REN ens en 50
 VRSTS rsts 0 0
 RRST rsts rst 50
 
@@ -46,6 +49,9 @@ CWN outn 0 50f
 
 .control
 set num_threads=1
+op
+let bias_ua = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] * 1e6
+print bias_ua v(outp) v(outn)
 noise v(outp,outn) vin dec 20 1 200k
 setplot noise2
 let input_noise_uv = inoise_total * 1e6

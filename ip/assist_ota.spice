@@ -18,21 +18,22 @@ XCAN INN GN sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
 XCBN GN VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * degenerated pair
-* 15 uA a side. The 20 kOhm degeneration and the VGS difference of the pair at about 26 and 4 uA
-* set the step, 23 uA at tt against the 25 uA of DAC1.
-XMSP SP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSN SN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 25 uA a side, so the pair is not fully steered by a DAC1 step even at slow, where 15 uA left
+* the step at 0.8 of DAC1's. The 23 kOhm degeneration was set on the assist bench for a step of
+* 1.02, 1.05 and 0.97 of DAC1's at tt, slow and fast.
+XMSP SP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSN SN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAP DP GP SP SP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMAN DN GN SN SN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRD SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+XRD SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=24.5
 
 * output mirrors
-* LVT diodes stay below the pair's sources at ff; each output sink meets a fixed 15 uA source
+* LVT diodes stay below the pair's sources at ff; each output sink meets a fixed 25 uA source
 XMDP DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMDN DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMON OUTN DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMOP OUTP DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPN OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPP OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPN OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPP OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends assist_ota

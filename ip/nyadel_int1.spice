@@ -21,15 +21,23 @@ XIDBON DBONB VSS VSS VDD VDD DBON sky130_fd_sc_hd__inv_2
 XNCLON EN RST VSS VSS VDD VDD CLONB sky130_fd_sc_hd__nand2_1
 XICLON CLONB VSS VSS VDD VDD CLON sky130_fd_sc_hd__inv_1
 
-* input switches and R1
-* Every R1 and DAC1 switch is the same transmission gate (at most 195 Ohm at 0.65 V and 1.15 V
-* over the corners), so the input path matches the DAC path.
-XSINPN INP INON AP VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XSINPP INP INONB AP VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 ad=13.9 as=13.9 pd=96.58 ps=96.58
-XSINNN INN INON AN VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XSINNP INN INONB AN VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 ad=13.9 as=13.9 pd=96.58 ps=96.58
-XR1P AP XP VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
-XR1N AN XN VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+* R1 and its series gate
+* The gate sits on the virtual-ground side, where it always sees VCM, so its resistance is a
+* constant in the input gain and does not distort (at the signal level it gave -60 dBc of third
+* harmonic at slow). Each DAC1 branch carries the same gate, so the gates cancel between the two
+* paths, and R1 is longer than RDAC1 by the DAC1 switch's mean resistance at tt (105 Ohm).
+* Half the DAC1 switch is enough here (180 Ohm at tt, 580 Ohm at slow), and a larger gate
+* loads the virtual ground: the full-size pair cost 22% of the loop's unity-gain frequency.
+* R1 and RDAC1 are each two units in series, interleaved in one array; two 42.135 um units
+* equal one 85.5 um strip, because the kit counts the head resistance once a unit.
+XR1PA INP R1PM VSS sky130_fd_pr__res_high_po w=1.41 l=42.365
+XR1PB R1PM AP VSS sky130_fd_pr__res_high_po w=1.41 l=42.365
+XR1NA INN R1NM VSS sky130_fd_pr__res_high_po w=1.41 l=42.365
+XR1NB R1NM AN VSS sky130_fd_pr__res_high_po w=1.41 l=42.365
+XSINPN AP INON XP VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSINPP AP INONB XP VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSINNN AN INON XN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSINNP AN INONB XN VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * DAC1
 * D = 1 feeds XP from VREFN and XN from VREFP
@@ -41,8 +49,16 @@ XSDNPN VREFP DON DACN VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.9
 XSDNPP VREFP DONB DACN VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 ad=13.9 as=13.9 pd=96.58 ps=96.58
 XSDNNN VREFN DBON DACN VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XSDNNP VREFN DBONB DACN VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 ad=13.9 as=13.9 pd=96.58 ps=96.58
-XRDACP DACP XP VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
-XRDACN DACN XN VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+XRDACPA DACP RDPM VSS sky130_fd_pr__res_high_po w=1.41 l=42.135
+XRDACPB RDPM BP VSS sky130_fd_pr__res_high_po w=1.41 l=42.135
+XRDACNA DACN RDNM VSS sky130_fd_pr__res_high_po w=1.41 l=42.135
+XRDACNB RDNM BN VSS sky130_fd_pr__res_high_po w=1.41 l=42.135
+* DAC1 gates, always on while converting
+* The same gate as the input's, at the same VCM, so the two paths into X match.
+XSBPN BP INON XP VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSBPP BP INONB XP VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSBNN BN INON XN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSBNP BN INONB XN VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * replica DAC
 * A third of the DAC1 switch, enough for the 200 kOhm divider of the OTA and its 0.2 pF bypass
@@ -60,8 +76,16 @@ XOPAMP VDD VSS XP XN OAP OAN OUTP OUTN VCM IB opamp1
 XASSIST VDD VSS REPP REPN OUTP OUTN IB assist_ota
 
 * integrating capacitors, 1.25 pF
-XC1P XP OUTP sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1N XN OUTN sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+* Four 12.33 um units a side, placed in common centroid; with the perimeter term they equal one
+* 24.85 um square.
+XC1P1 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1P2 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1P3 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1P4 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1N1 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1N2 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1N3 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+XC1N4 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
 
 * reset
 * RST joins X to OUT through 100 kOhm and holds X at VCM through 5 kOhm, with the input and DAC
@@ -80,21 +104,5 @@ XSCLPP CMP CLONB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 
 XRCLN XN CMN VSS sky130_fd_pr__res_high_po w=0.35 l=4.06
 XSCLNN CMN CLON VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSCLNP CMN CLONB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads (estimate)
-CWXP XP VSS 20f
-CWXN XN VSS 20f
-CWOUTP OUTP VSS 40f
-CWOUTN OUTN VSS 40f
-CWOAP OAP VSS 10f
-CWOAN OAN VSS 10f
-CWDACP DACP VSS 10f
-CWDACN DACN VSS 10f
-CWDON DON VSS 15f
-CWDONB DONB VSS 15f
-CWDBON DBON VSS 15f
-CWDBONB DBONB VSS 15f
-CWREFP VREFP VSS 30f
-CWREFN VREFN VSS 30f
 
 .ends nyadel_int1

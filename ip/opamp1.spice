@@ -17,8 +17,8 @@ XM2 FP XN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.6 m=24 mult=24 ad=2.9 a
 * op-amp at L = 4, below that of the input pair.
 XM3 FN NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM4 FP NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNF NB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNF NB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * common-mode sense
 * 250 kOhm a side against the 28 kOhm of next-stage load. The 0.4 pF bypass is larger than
