@@ -4,7 +4,13 @@ Nyadel second integrator loop gain, Tian probes between OA and OUT
 VDD vdd 0 {vdd}
 VCMS vcms 0 {vcm}
 RVCM vcms vcm 50
-IB ib 0 10u
+* The bias block and int1's bias diode take their own supply, so that VDD feeds int2 alone.
+VDDB vddb 0 {vdd}
+VENS ens 0 {vdd}
+REN ens en 50
+XBIAS vddb 0 en ib1 ib nyadel_bias
+XIB1 ib1 ib1 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+CWIB ib 0 20f
 
 * inputs at the first integrator's output common mode, reset open
 VINPS inps 0 {vcm}
@@ -33,6 +39,8 @@ ITN 0 outn dc 0 ac 0
 set num_threads=1
 save v(oap) v(oan) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(vdd) i(vtp) i(vtn) i(vdd)
 op
+let bias_ua = @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[id] * 1e6
+print bias_ua
 print v(outp) v(outn) v(xdut.xp) v(xdut.xn)
 let opamp_uw = -i(vdd) * v(vdd) * 1e6
 print opamp_uw

@@ -27,7 +27,7 @@ def read_table(path, needed):
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")
     columns = {name: data[:, k] for k, name in enumerate(names)}
-    if np.any(np.diff(columns["time"]) < 0):
+    if "time" in columns and np.any(np.diff(columns["time"]) < 0):
         raise MeasurementError(f"{path} time runs backwards")
     return columns
 
