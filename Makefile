@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim test pytest signoff clean
+.PHONY: all tables sim sine crossings test pytest signoff clean
 
 all: build/nyadel_seq.spice tables
 
@@ -26,6 +26,29 @@ build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.sp
 # whole circuit at typical
 sim: build/nyadel_seq.spice
 	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt --samples 0
+
+# Long runs outside CI: a coherent sine on the whole circuit, and the blocks at crossed corners
+SINE_CORNERS ?= tt slow
+CROSSINGS ?= ss_hot ff_cold tt_res_high tt_res_low
+CROSSING_BENCHES ?= bias loop1 loop2 assist comparator porramp wake
+
+sine: build/nyadel_seq.spice
+	@mkdir -p build/sine
+	@for corner in $(SINE_CORNERS); do \
+		$(SIGNOFF) sim long/nyadel_long.toml sine --corner $$corner --samples 0 -j 2 \
+			--at amplitude_dbfs=-6,-12 --at cycles=4096 --at tone_bin=3 \
+			--out build/sine/$$corner > build/sine/$$corner.log 2>&1 || { cat build/sine/$$corner.log; exit 1; }; \
+		cat build/sine/$$corner.log; \
+	done
+
+crossings: build/nyadel_seq.spice
+	@mkdir -p build/crossings
+	@failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim long/nyadel_crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+			|| { echo "$$bench at $$corner did not run"; failed=1; }; \
+		grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log; \
+	done; done; exit $$failed
 
 test: pytest signoff
 

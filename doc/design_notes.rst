@@ -102,6 +102,31 @@ D edge late after a comparator decision
    and the same four samples, the failing one among them, gave at most 1.6 ps. In the clean-clone run of ``.ci/run`` that
    followed, all eight samples gave at most 3.1 ps.
 
+Input switch at the signal level
+   R1's series gate sat on the input side of R1, where it sees the signal. At slow it is 64 Ohm at 0.65 V and
+   291 Ohm at 0.9 V against a 22 kOhm R1, which gave a third harmonic of -59 dBc at -6 dBFS on the whole circuit.
+   The gate now sits on the virtual-ground side, where it always sees VCM, and each DAC1 branch carries the same
+   gate, always on while converting, so the two paths into X match. R1 is longer than RDAC1 by the DAC1 switch's
+   mean resistance at tt. The ``linearity`` bench reads the input path's gain against the DAC path within 0.08% at
+   every corner, and its bow as -95 dBc of third harmonic at slow.
+
+Full-size gate on the virtual ground
+   The first gates on the virtual-ground side were copies of the DAC1 switch (24 um and 48 um), and their drain
+   junctions and gate overlap on X cut the first integrator's unity-gain frequency from 64 MHz to 50 MHz at tt.
+   Gates of half that size cost 12% instead (57 MHz at tt, 43 MHz at slow) and are 580 Ohm at slow, still a
+   constant term because both paths carry one.
+
+Assistant step short of DAC1's at slow
+   The assistant's 15 uA tail a side came from the 6.58 uA bias at slow as 9.9 uA, so its pair was fully steered
+   by a DAC1 step and gave 0.8 of the step. Its tail and output sources are now 25 uA each at tt (five units), which
+   costs 0.07 mW, and the degeneration was set to 23 kOhm for a step of 1.02, 1.05 and 0.97 of DAC1's at tt, slow and
+   fast on the ``assist`` bench. With 19.1 kOhm the larger tail overshot, at 1.21 of the step.
+
+Sine amplitude of the long-run deck
+   The first coherent-sine deck scaled its amplitude by a quarter of the reference difference a side, so a
+   "-6 dBFS" run was at -12 dBFS. A full-scale sine is half the reference difference a side, and the deck now uses
+   that.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
