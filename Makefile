@@ -3,9 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim test pytest signoff clean
+.PHONY: all tables layout sim test pytest signoff clean
 
-all: build/nyadel_seq.spice tables
+all: build/nyadel_seq.spice tables layout
 
 # sequencer in kit cells
 build/nyadel_seq.v: rtl/nyadel_seq.sv synth/nyadel_seq.tcl
@@ -23,6 +23,12 @@ build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.sp
 	$(PYTHON) tools/comparator_table.py --out build/tables
 	touch $@
 
+# drawn first integrator; needs gdstk from pip and Magic for the kit's device generators
+layout: build/layout/nyadel_int1.gds
+
+build/layout/nyadel_int1.gds: layout/nyadel_int1.py
+	$(PYTHON) layout/nyadel_int1.py --out $@
+
 # whole circuit at typical
 sim: build/nyadel_seq.spice
 	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt --samples 0
@@ -32,7 +38,7 @@ test: pytest signoff
 pytest: build/nyadel_seq.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
