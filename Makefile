@@ -1,9 +1,10 @@
 # Nyadel build, simulation and sign-off
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout sim test pytest signoff clean
+.PHONY: all tables layout picture sim test pytest signoff clean
 
 all: build/nyadel_seq.spice tables layout
 
@@ -23,11 +24,20 @@ build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.sp
 	$(PYTHON) tools/comparator_table.py --out build/tables
 	touch $@
 
-# drawn first integrator; needs gdstk from pip and Magic for the kit's device generators
+# drawn first integrator; gdstk from pip, Magic for the kit's device generators
 layout: build/layout/nyadel_int1.gds
 
-build/layout/nyadel_int1.gds: layout/nyadel_int1.py
+build/layout/nyadel_int1.gds: layout/nyadel_int1.py | build/.gdstk
 	$(PYTHON) layout/nyadel_int1.py --out $@
+
+build/.gdstk:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	touch $@
+
+# layout picture for the documentation, drawn by KLayout's own Python
+picture: build/layout/nyadel_int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/nyadel_int1.gds doc/nyadel_int1_layout.png
 
 # whole circuit at typical
 sim: build/nyadel_seq.spice

@@ -12,61 +12,67 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 STDCELL_GDS = PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 STDCELL_LEF = PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
-# R1 and RDAC1 are each two 1.41 um units in series. With the kit's head resistance counted once
-# a unit, two units of this length give the 19.54 kOhm of one 85.5 um strip.
-R1_UNIT = 42.135
+# R1 and RDAC1 are each two 1.41 um units in series, interleaved in one array. R1's units are
+# longer by the DAC1 switch's resistance, which the RDAC1 branch carries and the input does not.
+R1_UNIT = 42.365
+RDAC1_UNIT = 42.135
 
 # C1 is four parallel MIM units a side; with the perimeter term they add up to 24.85 um square.
 C1_UNIT = 12.33
 
 # Device table
 # Each generated device by key: the kit generator and its parameters, with w per finger and nf
-# fingers. The schematic's m copies become fingers here (total width kept), because the extracted
-# netlist is simulated finger by finger and fewer, wider fingers keep it fast.
+# fingers. The schematic's m copies become one wide finger a unit where it fits (total width kept),
+# because the extracted netlist is simulated finger by finger. With two fingers a unit the
+# whole-circuit run took a fifth longer.
 DEVICES = {
-    # transmission gates: input, DAC1 and the always-on gate of each DAC1 branch (24/0.15, 48/0.35)
-    "gate_n": ("nfet_01v8_lvt", dict(w=12, l=0.15, nf=2)),
-    "gate_p": ("pfet_01v8_lvt", dict(w=24, l=0.35, nf=2)),
+    # DAC1 switches (24/0.15, 48/0.35)
+    "gate_n": ("nfet_01v8_lvt", dict(w=24, l=0.15, nf=1)),
+    "gate_p": ("pfet_01v8_lvt", dict(w=48, l=0.35, nf=1)),
+    # input gates and the always-on gate of each DAC1 branch, half size (12/0.15, 24/0.35)
+    "half_gate_n": ("nfet_01v8_lvt", dict(w=12, l=0.15, nf=1)),
+    "half_gate_p": ("pfet_01v8_lvt", dict(w=24, l=0.35, nf=1)),
     # replica DAC (8/0.15, 16/0.35)
-    "replica_n": ("nfet_01v8_lvt", dict(w=4, l=0.15, nf=2)),
+    "replica_n": ("nfet_01v8_lvt", dict(w=8, l=0.15, nf=1)),
     "replica_p": ("pfet_01v8_lvt", dict(w=16, l=0.35, nf=1)),
     # reset and clamp switches (2/0.15, 4/0.35)
-    "reset_n": ("nfet_01v8_lvt", dict(w=1, l=0.15, nf=2)),
+    "reset_n": ("nfet_01v8_lvt", dict(w=2, l=0.15, nf=1)),
     "reset_p": ("pfet_01v8_lvt", dict(w=4, l=0.35, nf=1)),
     # bias diode (8/1 m=2) and its power-down switch
     "bias_diode": ("pfet_01v8", dict(w=16, l=1, nf=1)),
     "bias_off": ("pfet_01v8", dict(w=1, l=0.15, nf=1)),
     # PB current sources: second stage (8/1 m=30, four units a side), tail (m=16), CMFB tail
     # (m=8), load diode feed (m=6), assistant tail and outputs (m=5)
-    "stage2_source": ("pfet_01v8", dict(w=30, l=1, nf=2)),
-    "tail": ("pfet_01v8", dict(w=32, l=1, nf=4)),
-    "cm_tail": ("pfet_01v8", dict(w=32, l=1, nf=2)),
-    "load_feed": ("pfet_01v8", dict(w=24, l=1, nf=2)),
-    "assist_source": ("pfet_01v8", dict(w=20, l=1, nf=2)),
+    "stage2_source": ("pfet_01v8", dict(w=60, l=1, nf=1)),
+    "tail": ("pfet_01v8", dict(w=64, l=1, nf=2)),
+    "cm_tail": ("pfet_01v8", dict(w=64, l=1, nf=1)),
+    "load_feed": ("pfet_01v8", dict(w=48, l=1, nf=1)),
+    "assist_source": ("pfet_01v8", dict(w=40, l=1, nf=1)),
     # input pair (10/0.6 LVT m=24, four units a side) and its end dummies
-    "pair": ("pfet_01v8_lvt", dict(w=30, l=0.6, nf=2)),
-    "pair_dummy": ("pfet_01v8_lvt", dict(w=30, l=0.6, nf=1)),
+    "pair": ("pfet_01v8_lvt", dict(w=60, l=0.6, nf=1)),
+    "pair_dummy": ("pfet_01v8_lvt", dict(w=60, l=0.6, nf=1)),
     # first-stage loads (5/8 m=5, two units a side) and their diode (m=3)
     "load": ("nfet_01v8", dict(w=12.5, l=8, nf=1)),
     "load_diode": ("nfet_01v8", dict(w=15, l=8, nf=1)),
     # common-mode amplifier (8/1 LVT: m=16 sense side in two units, m=8 a side split in two)
-    "cm_sense": ("pfet_01v8_lvt", dict(w=32, l=1, nf=2)),
+    "cm_sense": ("pfet_01v8_lvt", dict(w=64, l=1, nf=1)),
     "cm_inject": ("pfet_01v8_lvt", dict(w=32, l=1, nf=1)),
     "cm_diode": ("nfet_01v8", dict(w=8, l=0.5, nf=1)),
     # second stage (8/0.5 m=8, two units a side)
-    "stage2": ("nfet_01v8", dict(w=16, l=0.5, nf=2)),
+    "stage2": ("nfet_01v8", dict(w=32, l=0.5, nf=1)),
     # assistant pair (10/0.5 LVT m=4) and mirrors (10/0.5 LVT)
-    "assist_pair": ("pfet_01v8_lvt", dict(w=20, l=0.5, nf=2)),
+    "assist_pair": ("pfet_01v8_lvt", dict(w=40, l=0.5, nf=1)),
     "assist_mirror": ("nfet_01v8_lvt", dict(w=10, l=0.5, nf=1)),
     # R1 and RDAC1: two series units a resistor, one dummy at each end
     "r_array": ("res_high_po_1p41", dict(w=1.41, l=R1_UNIT, nx=10)),
+    "rdac_unit": ("res_high_po_1p41", dict(w=1.41, l=RDAC1_UNIT, guard=0)),
     # long 0.35 um resistors, folded. Magic does not extract a fold as drawn, so each section
     # length was set until the extracted length equals the schematic's (250, 99.5, 49.3, 149.8).
     "sense": ("res_high_po_0p35", dict(w=0.35, l=42.25, nx=6, snake=1)),
     "reset_r": ("res_high_po_0p35", dict(w=0.35, l=34.47, nx=3, snake=1)),
     "divider_top": ("res_high_po_0p35", dict(w=0.35, l=26.67, nx=2, snake=1)),
     "divider_bottom": ("res_high_po_0p35", dict(w=0.35, l=38.39, nx=4, snake=1)),
-    "degeneration": ("res_high_po_0p35", dict(w=0.35, l=19.1)),
+    "degeneration": ("res_high_po_0p35", dict(w=0.35, l=24.5)),
     "clamp_r": ("res_high_po_0p35", dict(w=0.35, l=4.06)),
     "zero_r": ("res_high_po_1p41", dict(w=1.41, l=2)),
     # MIM capacitors: C1 in four units a side, CMFB bypass, Miller, divider compensation
@@ -77,6 +83,12 @@ DEVICES = {
     "divider_bottom_c": ("cap_mim_m3_1", dict(w=4.32, l=4.32)),
 }
 
+
+
+# R1P, RDACP, RDACN and R1N nest as A B C D D C B A between end dummies
+RESISTOR_ARRAY = [None, ("R1P", ("INP", "AP")), ("RDACP", ("DACP", "BP")),
+                  ("RDACN", ("DACN", "BN")), ("R1N", ("INN", "AN")), ("R1N", None),
+                  ("RDACN", None), ("RDACP", None), ("R1P", None), None]
 
 
 def mos(key, d, g, s, b):
@@ -115,14 +127,12 @@ ROWS = [
      mos("gate_n", "DACN", "DON", "VREFP", "VSS"), mos("gate_p", "DACN", "DONB", "VREFP", "VDD"),
      mos("gate_n", "DACN", "DBON", "VREFN", "VSS"), mos("gate_p", "DACN", "DBONB", "VREFN", "VDD")],
     # gates on the virtual-ground side of R1 and RDAC1
-    [mos("gate_n", "XP", "INON", "AP", "VSS"), mos("gate_p", "XP", "INONB", "AP", "VDD"),
-     mos("gate_n", "XP", "INON", "BP", "VSS"), mos("gate_p", "XP", "INONB", "BP", "VDD"),
-     mos("gate_n", "XN", "INON", "BN", "VSS"), mos("gate_p", "XN", "INONB", "BN", "VDD"),
-     mos("gate_n", "XN", "INON", "AN", "VSS"), mos("gate_p", "XN", "INONB", "AN", "VDD")],
-    # resistors; R1P, RDACP, RDACN, R1N nest as A B C D D C B A between end dummies
-    [("res", "r_array", [None, ("R1P", ("INP", "AP")), ("RDACP", ("DACP", "BP")),
-                         ("RDACN", ("DACN", "BN")), ("R1N", ("INN", "AN")), ("R1N", None),
-                         ("RDACN", None), ("RDACP", None), ("R1P", None), None]),
+    [mos("half_gate_n", "XP", "INON", "AP", "VSS"), mos("half_gate_p", "XP", "INONB", "AP", "VDD"),
+     mos("half_gate_n", "XP", "INON", "BP", "VSS"), mos("half_gate_p", "XP", "INONB", "BP", "VDD"),
+     mos("half_gate_n", "XN", "INON", "BN", "VSS"), mos("half_gate_p", "XN", "INONB", "BN", "VDD"),
+     mos("half_gate_n", "XN", "INON", "AN", "VSS"), mos("half_gate_p", "XN", "INONB", "AN", "VDD")],
+    # R1 and RDAC1 array, reset, clamp, CMFB sense, Miller zero and divider resistors
+    [("res", "r_array", RESISTOR_ARRAY),
      ("snake", "reset_r", ("XP", "RMP")), ("snake", "reset_r", ("XN", "RMN")),
      ("res", "clamp_r", [("RCLP", ("XP", "CMP"))]), ("res", "clamp_r", [("RCLN", ("XN", "CMN"))]),
      ("snake", "sense", ("OUTP", "CM")), ("snake", "sense", ("OUTN", "CM")),
@@ -159,7 +169,7 @@ ROWS = [
      mos("load_feed", "NB", "IB", "VDD", "VDD"),
      mos("assist_source", "SP", "IB", "VDD", "VDD"), mos("assist_source", "OUTN", "IB", "VDD", "VDD"),
      mos("assist_source", "OUTP", "IB", "VDD", "VDD"), mos("assist_source", "SN", "IB", "VDD", "VDD")],
-    # C1, four units a side in two rows, P N N P over N P P N
+    # C1, four units a side in two rows, P N N P with N P P N above it
     [("cap", "c1", ("XP", "OUTP")), ("cap", "c1", ("XN", "OUTN")),
      ("cap", "c1", ("XN", "OUTN")), ("cap", "c1", ("XP", "OUTP"))],
     [("cap", "c1", ("XN", "OUTN")), ("cap", "c1", ("XP", "OUTP")),
@@ -187,6 +197,44 @@ SPINE_PITCH = 0.8
 UNIT_GAP = 1.5       # between device outlines; keeps unrelated nwells 1.27 um apart
 CHANNEL_MARGIN = 0.8
 CAP_MARGIN = 1.6
+
+
+# Track and spine order
+# The switch controls keep to one side, and each half of the circuit follows in its own group
+# with a supply between the two. The virtual grounds (XP, XN) are the most sensitive nets: a
+# coupling between them counts twice for a differential signal and slows the loop.
+ROUTE_ORDER = [
+    "D", "DB", "EN", "RST", "RSTB", "CLON", "CLONB", "INON", "INONB", "DON", "DONB", "DBON", "DBONB",
+    "VDD", "VREFP",
+    "INP", "AP", "BP", "DACP", "REPP", "GP", "SP", "DP", "RMP", "CMP", "ZP", "FP", "OAP", "OUTP", "XP",
+    "VSS",
+    "XN", "OUTN", "OAN", "FN", "ZN", "CMN", "RMN", "DN", "SN", "GN", "REPN", "DACN", "BN", "AN", "INN",
+    "VREFN", "VCM", "IB", "TAIL", "CTAIL", "NB", "CM", "CD",
+]
+
+# Nets kept one empty track apart when they come side by side: the halves of a differential pair,
+# and each virtual ground and its own output, whose coupling adds to C1
+APART = {frozenset(pair) for pair in [("XP", "XN"), ("OUTP", "OUTN"), ("OAP", "OAN"), ("FP", "FN"),
+                                      ("ZP", "ZN"), ("INP", "INN"), ("DACP", "DACN"),
+                                      ("XP", "OUTP"), ("XN", "OUTN")]}
+
+
+def route_sorted(nets):
+    unknown = set(nets) - set(ROUTE_ORDER)
+    assert not unknown, f"nets missing from ROUTE_ORDER: {unknown}"
+    return sorted(nets, key=ROUTE_ORDER.index)
+
+
+def track_offsets(nets, pitch):
+    """Centre offsets of tracks in route order, and the width they take."""
+    offsets, position, previous = {}, 0.0, None
+    for net in route_sorted(nets):
+        if previous and frozenset((previous, net)) in APART:
+            position += pitch
+        offsets[net] = position + pitch / 2
+        position += pitch
+        previous = net
+    return offsets, position
 
 
 def snap(value):
@@ -247,6 +295,35 @@ def generate(devices, folder):
     return cells
 
 
+def shorten_strips(array, unit, columns):
+    """Array with the strips at `columns` replaced by a shorter guardless unit.
+
+    The generator draws one length an array, so the RDAC1 strips are swapped in after the fact.
+    Each strip keeps its place and pitch under the array's own guard ring and implants.
+    """
+    shared = {(86, 20), (94, 20), (235, 4)}
+    bodies = sorted(boxes(array, (66, 20)))
+    ring = boxes(array, (65, 44))
+    inner_y0 = max(b[1] for b in ring if b[2] - b[0] > b[3] - b[1] and b[1] < 0) + 0.2
+    inner_y1 = min(b[3] for b in ring if b[2] - b[0] > b[3] - b[1] and b[1] > 0) - 0.2
+    cell = gdstk.Cell(array.name)
+    spans = [(bodies[k][0] - 0.2, bodies[k][2] + 0.2) for k in columns]
+    for polygon in array.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        layer = (polygon.layer, polygon.datatype)
+        inside = layer not in shared and y0 > inner_y0 and y1 < inner_y1
+        if inside and any(x0 < span[1] and x1 > span[0] for span in spans):
+            continue
+        cell.add(polygon.copy())
+    (ux0, _), (ux1, _) = unit.bounding_box()
+    for k in columns:
+        dx = (bodies[k][0] + bodies[k][2]) / 2 - (ux0 + ux1) / 2
+        for polygon in unit.polygons:
+            if (polygon.layer, polygon.datatype) not in shared:
+                cell.add(polygon.copy().translate(dx, 0))
+    return cell
+
+
 def boxes(cell, layer):
     found = []
     for polygon in cell.polygons:
@@ -271,11 +348,11 @@ class Placed:
 
 def stub_columns(x0, x1, count):
     """Evenly spread stub positions across an outline, at least one stub pitch apart."""
-    inner0, inner1 = x0 + 0.35, x1 - 0.35
+    inner0, inner1 = x0 + 0.3, x1 - 0.3
     if count == 1:
         return [(inner0 + inner1) / 2]
     step = (inner1 - inner0) / (count - 1)
-    assert step >= 0.7, f"outline {x1 - x0:.2f} um too narrow for {count} stubs"
+    assert step > 0.699, f"outline {x1 - x0:.2f} um too narrow for {count} stubs"
     return [inner0 + i * step for i in range(count)]
 
 
@@ -500,27 +577,36 @@ def build(name, rows, ports, devices, logic_library):
             cursor = snap(unit.x1 + UNIT_GAP)
         placed_rows.append((cell, units))
 
+    # rows are flush right against the spines, which keeps the tracks of narrow rows short
+    widest = max(unit.x1 for _, units in placed_rows for unit in units)
+    shifts = [snap(widest - max(unit.x1 for unit in units)) for _, units in placed_rows]
+    for (_, units), shift in zip(placed_rows, shifts):
+        for unit in units:
+            unit.x0, unit.x1 = unit.x0 + shift, unit.x1 + shift
+            for pin in unit.pins:
+                pin.x = snap(pin.x + shift)
+
     def band_nets(units, up):
-        return sorted({pin.net for unit in units for pin in unit.pins if pin.up == up})
+        return {pin.net for unit in units for pin in unit.pins if pin.up == up}
 
     # bands and rows from the bottom up
     y = 0.0
     bands = []
-    for (cell, units), row in zip(placed_rows, rows):
+    for (cell, units), row, shift in zip(placed_rows, rows, shifts):
         # met3 keeps 1.34 um from a MIM bottom plate (capm.11)
         margin = CAP_MARGIN if any(item[0] == "cap" for item in row) else CHANNEL_MARGIN
-        below = band_nets(units, False)
-        band_height = 2 * margin + len(below) * TRACK_PITCH
-        bands.append({net: y + margin + (i + 0.5) * TRACK_PITCH for i, net in enumerate(below)})
+        below, width = track_offsets(band_nets(units, False), TRACK_PITCH)
+        band_height = 2 * margin + width
+        bands.append({net: y + margin + offset for net, offset in below.items()})
         row_y = snap(y + band_height - min(unit.y0 for unit in units))
-        top.add(gdstk.Reference(cell, (0, row_y)))
+        top.add(gdstk.Reference(cell, (shift, row_y)))
         for unit in units:
             for pin in unit.pins:
                 pin.y += row_y
-        above = band_nets(units, True)
+        above, width = track_offsets(band_nets(units, True), TRACK_PITCH)
         y = snap(row_y + max(unit.y1 for unit in units))
-        bands.append({net: y + margin + (i + 0.5) * TRACK_PITCH for i, net in enumerate(above)})
-        y += 2 * margin + len(above) * TRACK_PITCH + 1.0
+        bands.append({net: y + margin + offset for net, offset in above.items()})
+        y += 2 * margin + width + 1.0
 
     # spines
     right = max(unit.x1 for _, units in placed_rows for unit in units) + 3.0
@@ -528,8 +614,9 @@ def build(name, rows, ports, devices, logic_library):
     for band in bands:
         for net in band:
             band_count[net] = band_count.get(net, 0) + 1
-    spine_nets = sorted(net for net, count in band_count.items() if count > 1 or net in ports)
-    spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spine_nets)}
+    spine_nets = [net for net, count in band_count.items() if count > 1 or net in ports]
+    offsets, _ = track_offsets(spine_nets, SPINE_PITCH)
+    spine_x = {net: right + offset - SPINE_PITCH / 2 for net, offset in offsets.items()}
     missing = set(ports) - set(band_count)
     assert not missing, f"ports without a pin: {missing}"
 
@@ -593,6 +680,8 @@ def main():
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     devices = generate(DEVICES, out.parent / "devices")
+    short = [k for k, strip in enumerate(RESISTOR_ARRAY) if strip and strip[0].startswith("RDAC")]
+    devices["r_array"] = shorten_strips(devices["r_array"], devices.pop("rdac_unit"), short)
     kinds = {kind for row in ROWS for item in row if item[0] == "logic" for kind, _ in item[1]}
     logic = logic_cells(kinds)
     top, rows = build("nyadel_int1", ROWS, PORTS, devices, logic)
