@@ -1,11 +1,12 @@
 # Nyadel build, simulation and sign-off
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim sine crossings test pytest signoff clean
+.PHONY: all tables layout picture sim sine crossings test pytest signoff clean
 
-all: build/nyadel_seq.spice tables
+all: build/nyadel_seq.spice tables layout
 
 # sequencer in kit cells
 build/nyadel_seq.v: rtl/nyadel_seq.sv synth/nyadel_seq.tcl
@@ -23,8 +24,18 @@ build/tables/.done: tools/tables.py tools/comparator_table.py ip/nyadel_quant.sp
 	$(PYTHON) tools/comparator_table.py --out build/tables
 	touch $@
 
+# drawn first integrator; needs gdstk, and Magic for the kit's device generators
+layout: build/layout/nyadel_int1.gds
+
+build/layout/nyadel_int1.gds: layout/nyadel_int1.py
+	$(PYTHON) layout/nyadel_int1.py --out $@
+
+# layout picture for the documentation, drawn by KLayout's own Python
+picture: build/layout/nyadel_int1.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/nyadel_int1.gds doc/nyadel_int1_layout.png
+
 # whole circuit at typical
-sim: build/nyadel_seq.spice
+sim: build/nyadel_seq.spice layout
 	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt --samples 0
 
 # Long runs outside CI: a coherent sine on the whole circuit, and the blocks at crossed corners
@@ -32,7 +43,7 @@ SINE_CORNERS ?= tt slow
 CROSSINGS ?= ss_hot ff_cold tt_res_high tt_res_low
 CROSSING_BENCHES ?= bias loop1 loop2 assist comparator porramp wake
 
-sine: build/nyadel_seq.spice
+sine: build/nyadel_seq.spice layout
 	@mkdir -p build/sine
 	@for corner in $(SINE_CORNERS); do \
 		$(SIGNOFF) sim long/nyadel_long.toml sine --corner $$corner --samples 0 -j 2 \
@@ -41,7 +52,7 @@ sine: build/nyadel_seq.spice
 		cat build/sine/$$corner.log; \
 	done
 
-crossings: build/nyadel_seq.spice
+crossings: build/nyadel_seq.spice layout
 	@mkdir -p build/crossings
 	@failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim long/nyadel_crossings.toml $$bench --corner $$corner --samples 0 \
@@ -52,10 +63,10 @@ crossings: build/nyadel_seq.spice
 
 test: pytest signoff
 
-pytest: build/nyadel_seq.spice
+pytest: build/nyadel_seq.spice layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
