@@ -17,9 +17,10 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * 40 MHz clock and enable
+* EN rises a quarter period after a rising CLK edge, so its release never races a clock edge.
 vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})
+ven en_src 0 pwl(0 0 106.25n 0 106.45n {vdd})
 ren en_src en 50
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk en dout ready nyadel
@@ -36,13 +37,18 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
++ v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 tran 100p 8.06u 0 1n
-let power = -(v(vdd)*i(vvdd) + v(vrefp)*i(vvrefp) + v(vrefn)*i(vvrefn) + v(vcm)*i(vvcm))
+let pvdd = -v(vdd)*i(vvdd)
+let pvrefp = -v(vrefp)*i(vvrefp)
+let pvrefn = -v(vrefn)*i(vvrefn)
+let pvcm = -v(vcm)*i(vvcm)
 let clk = v(clk)
 let en = v(en)
+let rst = v(xdut.rst)
 let ready = v(ready)
 let dout = v(dout)
 let d = v(xdut.d)
@@ -52,9 +58,10 @@ let int2p = v(xdut.int2p)
 let int2n = v(xdut.int2n)
 let input = v(inp_src) - v(inn_src)
 let fullscale = v(vrefp_src) - v(vrefn_src)
+let vcm = v(vcm)
 let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt clk en ready dout d int1p int1n int2p int2n power input fullscale vdd
+wrdata wake.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd
 .endc
 .end

@@ -12,6 +12,10 @@ import tempfile
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nyadel.waveform import crossings  # noqa: E402
+
 MODELS = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
 CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CORNERS = {"tt": (1.80, 27), "ss": (1.71, -40), "ff": (1.89, 85)}
@@ -78,21 +82,12 @@ def stimulus(levels, first_edge):
     return " ".join(points_p), " ".join(points_n)
 
 
-def crossings(time, signal, level):
-    """Times at which signal crosses level, and whether each crossing rises."""
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
-
-
 def delays(time, clock, latch, vdd, levels, first_edge):
     """Delay from each sampling edge to the latch output, which must flip in every cycle after the preset."""
-    clock_times, clock_rising = crossings(time, clock, vdd / 2)
-    rising_edges = clock_times[clock_rising]
+    rising_edges = crossings(time, clock, vdd / 2, rising=True)
     if rising_edges.size == 0:
         raise RuntimeError("the clock never rises")
-    latch_times, latch_rising = crossings(time, latch, vdd / 2)
+    latch_edges = {rising: crossings(time, latch, vdd / 2, rising) for rising in (True, False)}
     result = []
     for cycle, level in enumerate(levels):
         if cycle == 0:
@@ -101,10 +96,11 @@ def delays(time, clock, latch, vdd, levels, first_edge):
         edge = rising_edges[np.argmin(np.abs(rising_edges - expected - EDGE / 2))]
         if abs(edge - expected - EDGE / 2) > 1e-9:
             raise RuntimeError(f"no clock edge near {expected:.3e} s")
-        window = (latch_times > edge) & (latch_times < edge + PERIOD) & (latch_rising == (level > 0))
-        if not window.any():
+        found = latch_edges[level > 0]
+        found = found[(found > edge) & (found < edge + PERIOD)]
+        if not found.size:
             raise RuntimeError(f"latch did not follow an input of {level:+.1e} V in cycle {cycle}")
-        result.append((abs(level), latch_times[window][0] - edge))
+        result.append((abs(level), found[0] - edge))
     return result
 
 
