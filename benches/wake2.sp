@@ -33,16 +33,23 @@ cready ready 0 20f
 
 * KLU is faster here and this deck runs no .noise. Gear integration, because the trapezoidal
 * rule rang on the latch nodes and once carried a comparator decision through the retiming flop.
-* trtol=10 takes 10% off the run with the same figures.
-.option klu method=gear trtol=10
+* trtol=10 takes 10% off the run with the same figures. bypass=1 takes another third off, which
+* keeps the run within 5 CPU minutes; its reset and conversion waveforms overlay the default's
+* until the bits part by chaos, and every figure agrees within its scatter.
+.option klu method=gear trtol=10 bypass=1
 
 .control
 set num_threads=1
 save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 + v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 100p 10.45u 0 1n
++ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.xint1.xopamp.nb)
++ @m.xdut.xint1.xopamp.xmt.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xint1.xopamp.xmnf.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xint1.xopamp.xmct.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id]
+tran 100p 10.46u 0 1n
 let pvdd = -v(vdd)*i(vvdd)
 let pvrefp = -v(vrefp)*i(vvrefp)
 let pvrefn = -v(vrefn)*i(vvrefn)
@@ -61,8 +68,16 @@ let input = v(inp_src) - v(inn_src)
 let fullscale = v(vrefp_src) - v(vrefn_src)
 let vcm = v(vcm)
 let vdd = v(vdd)
+let nb = v(xdut.xint1.xopamp.nb)
+
+* op-amp 1 supply current: its current sources from VDD
+let opamp1 = (@m.xdut.xint1.xopamp.xmt.msky130_fd_pr__pfet_01v8[id]
++ + @m.xdut.xint1.xopamp.xmnf.msky130_fd_pr__pfet_01v8[id]
++ + @m.xdut.xint1.xopamp.xmct.msky130_fd_pr__pfet_01v8[id]
++ + @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
++ + @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
-wrdata wake2.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd
+wrdata wake2.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd nb opamp1
 .endc
 .end

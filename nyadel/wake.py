@@ -16,7 +16,7 @@ RESET_CYCLES = 10
 CM_SETTLED = 0.05
 SOURCES = ("pvdd", "pvrefp", "pvrefn", "pvcm")
 COLUMNS = ("time", "clk", "en", "rst", "ready", "dout", "d", "int1p", "int1n", "int2p", "int2n",
-           *SOURCES, "input", "fullscale", "vcm", "vdd")
+           *SOURCES, "input", "fullscale", "vcm", "vdd", "opamp1")
 INTEGRATORS = ("int1", "int2")
 
 # A measured time constant outside this range, in units of its design value, means that the
@@ -159,6 +159,25 @@ def common_mode(time, columns, reset_fall, period, enable):
     return figures
 
 
+def supply_settling(time, current, rises, reset_fall, first, last):
+    """Op-amp 1's supply current in each of the last clocks before RST falls against its final value.
+
+    The final value is its average over the converting window from first to last. Each clock's
+    average is compared, so the switching ripple within a clock does not count.
+    """
+    before = rises[rises < reset_fall][-(RESET_CYCLES + 1):]
+    if len(before) < RESET_CYCLES + 1:
+        raise MeasurementError("fewer than 10 clocks between EN and the RST fall")
+    final = window_mean(time, current, first, last)
+    if final <= 0:
+        raise MeasurementError("op-amp 1 draws no supply current while converting")
+    averages = cycle_means(time, current, before)
+    worst = averages[np.argmax(np.abs(averages - final))]
+    return {"opamp1_final_ua": final * 1e6,
+            "opamp1_reset_ua": worst * 1e6,
+            "opamp1_current_error_pct": abs(worst - final) / final * 100}
+
+
 def first_conversion(time, columns, half, enable_rise, enable_fall, rises):
     """Ready time and sinc2 mean error of a first wake that EN ends after a short conversion."""
     ready = crossings(time, columns["ready"], half, rising=True)
@@ -217,6 +236,7 @@ def measure(columns, wakes=1):
     if len(reset) != 1:
         raise MeasurementError("RST does not fall once between EN and READY")
     figures.update(common_mode(time, columns, reset[0], period, start))
+    figures.update(supply_settling(time, columns["opamp1"], rises, reset[0], first, last))
 
     bits = np.where(value_at(time, columns["dout"], edges[:CYCLES]) > half, 1.0, -1.0)
     fullscale = window_mean(time, columns["fullscale"], first, last)

@@ -15,6 +15,7 @@ ENABLE_AT = 106.25e-9
 RESET_AT = 1.1758e-6
 READY_AT = 1.5758e-6
 CYCLES_AFTER = 262
+FINAL_CURRENT = 450e-6
 
 
 def ramp_wave(time, edges, levels):
@@ -36,12 +37,13 @@ def toggle(time, edges, start_low=True):
 
 def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(),
           resets=(RESET_AT,), readies=(READY_AT,), ready_delay=None, cm=None, early=None,
-          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0)):
+          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0), supply=None):
     """Columns of a wake-up run whose integrators follow the ideal loop from the first RST fall.
 
     early maps an integrator to a function that changes its differential output in place,
     given the time axis and the first edge after READY. cm maps (integrator, window) to a
-    common-mode error in V, held over the 10 cycles before or after the RST fall.
+    common-mode error in V, held over the 10 cycles before or after the RST fall. supply maps
+    a cycle before the last RST fall (1 is the last) to op-amp 1's current there.
     """
     last_ready = readies[-1]
     if ready_delay is not None:
@@ -88,6 +90,10 @@ def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(
     ripple = np.sin(2 * np.pi * time / PERIOD)
     for name, power in zip(wake.SOURCES, sources):
         columns[name] = power + abs(power) * 0.5 * ripple
+    columns["opamp1"] = FINAL_CURRENT * (1 + 0.2 * ripple)
+    for cycle, current in (supply or {}).items():
+        end = np.floor(resets[-1] / PERIOD) * PERIOD + EDGE / 2 - (cycle - 1) * PERIOD
+        columns["opamp1"][(time >= end - PERIOD) & (time < end)] = current
     columns["input"] = np.full_like(time, share * FULLSCALE)
     columns["fullscale"] = np.full_like(time, FULLSCALE)
     return columns
@@ -234,6 +240,31 @@ def test_common_mode_windows(name, window):
     if window == "before":
         assert figures[f"{name}_cm_settled_us"] == pytest.approx((RESET_AT - ENABLE_AT) * 1e6, abs=0.01)
         assert figures[f"{other}_cm_settled_us"] < 0.01
+
+
+def test_settled_supply_current(settled):
+    assert settled["opamp1_final_ua"] == pytest.approx(450, rel=0.002)
+    assert settled["opamp1_current_error_pct"] < 0.5
+
+
+@pytest.mark.parametrize("low,high", [(1, 3), (3, 1)])
+def test_supply_current_takes_the_worst_clock(low, high):
+    # 360 uA in one clock and 495 uA in another, both within the last 10 before the release
+    figures = wake.measure(build(supply={low: 360e-6, high: 495e-6}))
+    assert figures["opamp1_reset_ua"] == pytest.approx(360, rel=0.005)
+    assert figures["opamp1_current_error_pct"] == pytest.approx(20, abs=0.2)
+
+
+def test_supply_current_outside_the_window_is_not_counted():
+    figures = wake.measure(build(supply={11: 200e-6, 12: 200e-6}))
+    assert figures["opamp1_current_error_pct"] < 0.5
+
+
+def test_dead_opamp_fails():
+    columns = build()
+    columns["opamp1"][:] = 0.0
+    with pytest.raises(MeasurementError):
+        wake.measure(columns)
 
 
 def test_active_power_counts_each_source_by_magnitude(settled):

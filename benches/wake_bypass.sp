@@ -1,67 +1,0 @@
-* Nyadel wake-up from enable at +0.25 of full scale, then 256 cycles after READY
-.include ip/nyadel.spice
-
-* supply and references
-vvdd vdd 0 {vdd}
-vvrefp vrefp_src 0 {vrefp}
-vvrefn vrefn_src 0 {vrefn}
-vvcm vcm_src 0 {vcm}
-rrefp vrefp_src vrefp 50
-rrefn vrefn_src vrefn 50
-rcm vcm_src vcm 50
-
-* input at +0.25 FS: 0.125 V differential
-vinp inp_src 0 {vcm + 0.25 * (vrefp - vrefn) / 2}
-vinn inn_src 0 {vcm - 0.25 * (vrefp - vrefn) / 2}
-rinp inp_src inp 50
-rinn inn_src inn 50
-
-* 40 MHz clock and enable
-* EN rises a quarter period after a rising CLK edge, so its release never races a clock edge.
-vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
-rclk clk_src clk 50
-ven en_src 0 pwl(0 0 106.25n 0 106.45n {vdd})
-ren en_src en 50
-
-xdut vdd 0 inp inn vrefp vrefn vcm clk en dout ready nyadel
-
-* decimator flop on DOUT
-xdec clk dout 0 0 vdd vdd decq sky130_fd_sc_hd__dfxtp_1
-cdout dout 0 20f
-cready ready 0 20f
-
-* KLU is faster here and this deck runs no .noise. Gear integration, because the trapezoidal
-* rule rang on the latch nodes and once carried a comparator decision through the retiming flop.
-* trtol=10 takes 10% off the run with the same figures.
-.option klu method=gear trtol=10 bypass=1
-
-.control
-set num_threads=1
-save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
-+ v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
-+ v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 100p 8.06u 0 1n
-let pvdd = -v(vdd)*i(vvdd)
-let pvrefp = -v(vrefp)*i(vvrefp)
-let pvrefn = -v(vrefn)*i(vvrefn)
-let pvcm = -v(vcm)*i(vvcm)
-let clk = v(clk)
-let en = v(en)
-let rst = v(xdut.rst)
-let ready = v(ready)
-let dout = v(dout)
-let d = v(xdut.d)
-let int1p = v(xdut.int1p)
-let int1n = v(xdut.int1n)
-let int2p = v(xdut.int2p)
-let int2n = v(xdut.int2n)
-let input = v(inp_src) - v(inn_src)
-let fullscale = v(vrefp_src) - v(vrefn_src)
-let vcm = v(vcm)
-let vdd = v(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata wake.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd
-.endc
-.end
