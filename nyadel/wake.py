@@ -16,7 +16,7 @@ RESET_CYCLES = 10
 CM_SETTLED = 0.05
 SOURCES = ("pvdd", "pvrefp", "pvrefn", "pvcm")
 COLUMNS = ("time", "clk", "en", "rst", "ready", "dout", "d", "int1p", "int1n", "int2p", "int2n",
-           *SOURCES, "input", "fullscale", "vcm", "vdd", "opamp1")
+           *SOURCES, "input", "fullscale", "vcm", "vdd", "nb", "opamp1")
 INTEGRATORS = ("int1", "int2")
 
 # A measured time constant outside this range, in units of its design value, means that the
@@ -178,6 +178,13 @@ def supply_settling(time, current, rises, reset_fall, first, last):
             "opamp1_current_error_pct": abs(worst - final) / final * 100}
 
 
+def load_gate_settling(time, gate, rises, reset_fall, first, last):
+    """Worst clock average of op-amp 1's load gate NB in the last clocks before RST falls, against its final value."""
+    before = rises[rises < reset_fall][-(RESET_CYCLES + 1):]
+    final = window_mean(time, gate, first, last)
+    return {"int1_nb_error_mv": np.max(np.abs(cycle_means(time, gate, before) - final)) * 1e3}
+
+
 def first_conversion(time, columns, half, enable_rise, enable_fall, rises):
     """Ready time and sinc2 mean error of a first wake that EN ends after a short conversion."""
     ready = crossings(time, columns["ready"], half, rising=True)
@@ -237,6 +244,7 @@ def measure(columns, wakes=1):
         raise MeasurementError("RST does not fall once between EN and READY")
     figures.update(common_mode(time, columns, reset[0], period, start))
     figures.update(supply_settling(time, columns["opamp1"], rises, reset[0], first, last))
+    figures.update(load_gate_settling(time, columns["nb"], rises, reset[0], first, last))
 
     bits = np.where(value_at(time, columns["dout"], edges[:CYCLES]) > half, 1.0, -1.0)
     fullscale = window_mean(time, columns["fullscale"], first, last)

@@ -91,6 +91,7 @@ def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(
     for name, power in zip(wake.SOURCES, sources):
         columns[name] = power + abs(power) * 0.5 * ripple
     columns["opamp1"] = FINAL_CURRENT * (1 + 0.2 * ripple)
+    columns["nb"] = np.full_like(time, 0.6)
     for cycle, current in (supply or {}).items():
         end = np.floor(resets[-1] / PERIOD) * PERIOD + EDGE / 2 - (cycle - 1) * PERIOD
         columns["opamp1"][(time >= end - PERIOD) & (time < end)] = current
@@ -258,6 +259,13 @@ def test_supply_current_takes_the_worst_clock(low, high):
 def test_supply_current_outside_the_window_is_not_counted():
     figures = wake.measure(build(supply={11: 200e-6, 12: 200e-6}))
     assert figures["opamp1_current_error_pct"] < 0.5
+
+
+def test_load_gate_error():
+    columns = build()
+    columns["nb"][columns["time"] < RESET_AT - 3 * PERIOD] = 0.45
+    columns["nb"][(columns["time"] > RESET_AT - 2 * PERIOD) & (columns["time"] < RESET_AT)] = 0.58
+    assert wake.measure(columns)["int1_nb_error_mv"] == pytest.approx(150, abs=1)
 
 
 def test_dead_opamp_fails():
