@@ -50,6 +50,13 @@ save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 + @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id]
 tran 100p 10.46u 0 1n
+
+* op-amp 1's current sources from VDD, by device, in a raw file of the saved vectors. An
+* extracted netlist renumbers the devices, and write then leaves their probes out where wrdata
+* would stop the run.
+set filetype=ascii
+write opamp1.raw
+
 let pvdd = -v(vdd)*i(vvdd)
 let pvrefp = -v(vrefp)*i(vvrefp)
 let pvrefn = -v(vrefn)*i(vvrefn)
@@ -70,14 +77,8 @@ let vcm = v(vcm)
 let vdd = v(vdd)
 let nb = v(xdut.xint1.xopamp.nb)
 
-* op-amp 1 supply current: its current sources from VDD
-let opamp1 = (@m.xdut.xint1.xopamp.xmt.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xdut.xint1.xopamp.xmnf.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xdut.xint1.xopamp.xmct.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
-wrdata wake2.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd nb opamp1
+wrdata wake2.txt clk en rst ready dout d int1p int1n int2p int2n pvdd pvrefp pvrefn pvcm input fullscale vcm vdd nb
 .endc
 .end

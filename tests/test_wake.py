@@ -268,11 +268,64 @@ def test_load_gate_error():
     assert wake.measure(columns)["int1_nb_error_mv"] == pytest.approx(150, abs=1)
 
 
-def test_dead_opamp_fails():
+def test_dead_opamp_gives_no_current_figure(capsys):
     columns = build()
     columns["opamp1"][:] = 0.0
+    figures = wake.measure(columns)
+    assert "opamp1_current_error_pct" not in figures
+    assert "op-amp 1" in capsys.readouterr().err
+    assert "swing_ratio" in figures
+
+
+def write_raw(path, time, vectors, missing=()):
+    """An ngspice ASCII raw file of time and vectors; names in missing are marked as ngspice marks an absent probe."""
+    names = ["time", *vectors, *missing]
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    for k, name in enumerate(names):
+        kind = "time" if name == "time" else "current"
+        lines.append(f"\t{k}\t{name}\t{kind}" + (" dims=0" if name in missing else ""))
+    lines.append("Values:")
+    columns = [time, *vectors.values(), *[np.zeros_like(time)] * len(missing)]
+    for n in range(len(time)):
+        lines.append(f" {n}\t{columns[0][n]:.15e}")
+        lines += [f"\t{column[n]:.15e}" for column in columns[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def probes(currents):
+    return {f"i({probe})": current for probe, current in zip(wake.OPAMP1_SOURCES, currents)}
+
+
+def test_opamp1_current_sums_its_sources(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    currents = [np.full_like(time, value) for value in (80e-6, 30e-6, 40e-6, 150e-6, 151e-6)]
+    write_raw(tmp_path / "opamp1.raw", time, probes(currents))
+    total = wake.opamp1_current(tmp_path / "opamp1.raw", np.array([0.25e-6, 0.5e-6]))
+    assert total == pytest.approx([451e-6, 451e-6])
+
+
+def test_absent_device_probe_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    currents = probes([np.full_like(time, 1e-4)] * 5)
+    absent = next(iter(currents))
+    del currents[absent]
+    write_raw(tmp_path / "opamp1.raw", time, currents, missing=(absent,))
+    with pytest.raises(MeasurementError, match="xmt"):
+        wake.opamp1_current(tmp_path / "opamp1.raw", time)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "opamp1.raw", time, probes([np.full_like(time, 1e-4)] * 5))
+    text = (tmp_path / "opamp1.raw").read_text()
+    (tmp_path / "opamp1.raw").write_text(text.replace("1.000000000000000e-04", "x", 1))
     with pytest.raises(MeasurementError):
-        wake.measure(columns)
+        wake.opamp1_current(tmp_path / "opamp1.raw", time)
+    (tmp_path / "opamp1.raw").write_text(text.rsplit("\t", 2)[0])
+    with pytest.raises(MeasurementError):
+        wake.opamp1_current(tmp_path / "opamp1.raw", time)
 
 
 def test_active_power_counts_each_source_by_magnitude(settled):
@@ -348,8 +401,25 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     keep = slice(None, None, 4)
     data = np.column_stack([columns[name][keep] for name in wake.COLUMNS])
     np.savetxt(tmp_path / "second.txt", data, header=" ".join(wake.COLUMNS), comments="")
+    share = 0.2 * np.ones(5)
+    write_raw(tmp_path / "opamp1.raw", columns["time"][keep],
+              probes([columns["opamp1"][keep] * part for part in share]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main(["--table", "second.txt"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["mean_error_pct"]) < 0.5
     assert float(printed["swing_ratio"]) == pytest.approx(1.0)
+    assert float(printed["opamp1_final_ua"]) == pytest.approx(450, rel=0.01)
+
+
+def test_main_without_current_probes_leaves_out_their_figures(tmp_path, monkeypatch, capsys):
+    columns = build()
+    keep = slice(None, None, 4)
+    data = np.column_stack([columns[name][keep] for name in wake.COLUMNS])
+    np.savetxt(tmp_path / "wake.txt", data, header=" ".join(wake.COLUMNS), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wake.main([]) == 0
+    captured = capsys.readouterr()
+    assert "opamp1_current_error_pct" not in captured.out
+    assert "opamp1.raw is missing" in captured.err
+    assert "int1_cm_before_mv" in captured.out
