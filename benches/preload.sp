@@ -54,8 +54,8 @@ save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 tran 100p 8.07u 0 1n
 
 * op-amp 1's current sources from VDD, by device, in a raw file of the saved vectors. An
-* extracted netlist renumbers the devices, and write then leaves their probes out where wrdata
-* would stop the run.
+* extracted netlist renumbers the devices. write then writes no file and only the current
+* figures are lost, where wrdata would stop the run.
 set filetype=ascii
 write opamp1.raw
 

@@ -55,8 +55,8 @@ let stop = enable_at + 7.96u
 tran 100p $&stop 0 1n
 
 * op-amp 1's current sources from VDD, by device, in a raw file of the saved vectors. An
-* extracted netlist renumbers the devices, and write then leaves their probes out where wrdata
-* would stop the run.
+* extracted netlist renumbers the devices. write then writes no file and only the current
+* figures are lost, where wrdata would stop the run.
 set filetype=ascii
 write opamp1.raw
 
