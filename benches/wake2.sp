@@ -18,10 +18,10 @@ rinn inn_src inn 50
 
 * 40 MHz clock and enable
 * Every EN edge sits a quarter period after a rising CLK edge, so none races a clock edge.
-* The first wake converts for about 25 cycles after READY, and EN is then low for 300 ns.
+* The first wake converts for 17 cycles after READY, and EN is then low for 300 ns.
 vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 106.25n 0 106.45n {vdd} 2.20625u {vdd} 2.20645u 0 2.50625u 0 2.50645u {vdd})
+ven en_src 0 pwl(0 0 31.25n 0 31.45n {vdd} 1.93125u {vdd} 1.93145u 0 2.23125u 0 2.23145u {vdd})
 ren en_src en 50
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk en dout ready nyadel
@@ -49,7 +49,7 @@ save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 + @m.xdut.xint1.xopamp.xmct.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id]
-tran 100p 10.46u 0 1n
+tran 100p 10.2u 0 1n
 
 * op-amp 1's current sources from VDD, by device, in a raw file of the saved vectors. An
 * extracted netlist renumbers the devices. write then writes no file and only the current
