@@ -10,11 +10,11 @@
 * saturated at ss 1.71 V. The capacitors compensate the divider, so that 150 kOhm does not slow the step.
 XRAP INP GP VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRBP GP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=149.8
-XCAP INP GP sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+XCAP INP GP sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XCBP GP VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 XRAN INN GN VSS sky130_fd_pr__res_high_po w=0.35 l=49.3
 XRBN GN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=149.8
-XCAN INN GN sky130_fd_pr__cap_mim_m3_1 w=8.93 l=8.93
+XCAN INN GN sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XCBN GN VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * degenerated pair
@@ -25,14 +25,14 @@ XMSP SP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd
 XMSN SN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMAP DP GP SP SP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMAN DN GN SN SN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRD SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=24.5
+XRD SP SN VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
 * output mirrors
 * LVT diodes stay below the pair's sources at ff; each output sink meets a fixed 25 uA source
-XMDP DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMDN DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMON OUTN DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMOP OUTP DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDP DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMDN DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMON OUTN DP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMOP OUTP DN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMPN OUTN PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPP OUTP PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

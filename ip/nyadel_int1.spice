@@ -76,16 +76,16 @@ XOPAMP VDD VSS XP XN OAP OAN OUTP OUTN VCM IB opamp1
 XASSIST VDD VSS REPP REPN OUTP OUTN IB assist_ota
 
 * integrating capacitors, 1.25 pF
-* Four 12.33 um units a side, placed in common centroid; with the perimeter term they equal one
-* 24.85 um square.
-XC1P1 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1P2 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1P3 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1P4 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1N1 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1N2 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1N3 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
-XC1N4 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=12.33 l=12.33
+* Four units a side, placed in common centroid. Each is 293 fF, and the drawn wiring adds 81 fF
+* from X to OUT in parallel, which brings C1 to 1.25 pF.
+XC1P1 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1P2 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1P3 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1P4 XP OUTP sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1N1 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1N2 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1N3 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
+XC1N4 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.93 l=11.93
 
 * reset
 * RST joins X to OUT through 100 kOhm and holds X at VCM through 5 kOhm, with the input and DAC

@@ -17,8 +17,9 @@ STDCELL_LEF = PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 R1_UNIT = 42.365
 RDAC1_UNIT = 42.135
 
-# C1 is four parallel MIM units a side; with the perimeter term they add up to 24.85 um square.
-C1_UNIT = 12.33
+# C1 is four parallel MIM units a side, 293 fF each; the extracted wiring from X to OUT adds the
+# other 81 fF of 1.25 pF.
+C1_UNIT = 11.93
 
 # Device table
 # Each generated device by key: the kit generator and its parameters, with w per finger and nf
@@ -62,7 +63,7 @@ DEVICES = {
     "stage2": ("nfet_01v8", dict(w=32, l=0.5, nf=1)),
     # assistant pair (10/0.5 LVT m=4) and mirrors (10/0.5 LVT)
     "assist_pair": ("pfet_01v8_lvt", dict(w=40, l=0.5, nf=1)),
-    "assist_mirror": ("nfet_01v8_lvt", dict(w=10, l=0.5, nf=1)),
+    "assist_mirror": ("nfet_01v8_lvt", dict(w=7, l=0.35, nf=1)),
     # R1 and RDAC1: two series units a resistor, one dummy at each end
     "r_array": ("res_high_po_1p41", dict(w=1.41, l=R1_UNIT, nx=10)),
     "rdac_unit": ("res_high_po_1p41", dict(w=1.41, l=RDAC1_UNIT, guard=0)),
@@ -72,14 +73,14 @@ DEVICES = {
     "reset_r": ("res_high_po_0p35", dict(w=0.35, l=34.47, nx=3, snake=1)),
     "divider_top": ("res_high_po_0p35", dict(w=0.35, l=26.67, nx=2, snake=1)),
     "divider_bottom": ("res_high_po_0p35", dict(w=0.35, l=38.39, nx=4, snake=1)),
-    "degeneration": ("res_high_po_0p35", dict(w=0.35, l=24.5)),
+    "degeneration": ("res_high_po_0p35", dict(w=0.35, l=24)),
     "clamp_r": ("res_high_po_0p35", dict(w=0.35, l=4.06)),
     "zero_r": ("res_high_po_1p41", dict(w=1.41, l=2)),
     # MIM capacitors: C1 in four units a side, CMFB bypass, Miller, divider compensation
     "c1": ("cap_mim_m3_1", dict(w=C1_UNIT, l=C1_UNIT)),
     "bypass": ("cap_mim_m3_1", dict(w=14, l=14)),
     "miller": ("cap_mim_m3_1", dict(w=22.2, l=22.2)),
-    "divider_top_c": ("cap_mim_m3_1", dict(w=8.93, l=8.93)),
+    "divider_top_c": ("cap_mim_m3_1", dict(w=10.5, l=10.5)),
     "divider_bottom_c": ("cap_mim_m3_1", dict(w=4.32, l=4.32)),
 }
 
