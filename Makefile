@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout picture sim sine crossings test pytest signoff clean
+.PHONY: all tables layout picture figures sim sine crossings test pytest signoff clean
 
 all: build/nyadel_seq.spice tables layout
 
@@ -33,6 +33,12 @@ build/layout/nyadel_int1.gds: layout/nyadel_int1.py
 # layout picture for the documentation, drawn by KLayout's own Python
 picture: build/layout/nyadel_int1.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/nyadel_int1.gds doc/nyadel_int1_layout.png
+
+# documentation plots: the layout, and the assistant's effect on the virtual ground at slow
+figures: picture build/nyadel_seq.spice
+	$(SIGNOFF) sim signoff/nyadel.toml assist --corner slow --samples 0 --out build/figures/assist
+	PYTHONPATH=. $(PYTHON) tools/plot_assist.py build/figures/assist/spec/assist/slow/assist.txt \
+		doc/assist_vg.png --label "(slow, drawn cell)"
 
 # whole circuit at typical
 sim: build/nyadel_seq.spice layout

@@ -43,19 +43,11 @@ set num_threads=1
 save v(clk) v(en) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 + v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
-+ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.xint1.xopamp.nb)
-+ @m.xdut.xint1.xopamp.xmt.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xint1.xopamp.xmnf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xint1.xopamp.xmct.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xint1.xopamp.xm7n.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xint1.xopamp.xm7p.msky130_fd_pr__pfet_01v8[id]
-tran 100p 10.2u 0 1n
++ i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.xint1.xopamp_nb)
+* A 2 ns step limit keeps this longer run within 5 CPU minutes on the drawn first integrator.
+* Its waveforms overlay those of a 1 ns limit until the bits part by chaos.
+tran 100p 10.2u 0 2n
 
-* op-amp 1's current sources from VDD, by device, in a raw file of the saved vectors. An
-* extracted netlist renumbers the devices. write then writes no file and only the current
-* figures are lost, where wrdata would stop the run.
-set filetype=ascii
-write opamp1.raw
 
 let pvdd = -v(vdd)*i(vvdd)
 let pvrefp = -v(vrefp)*i(vvrefp)
@@ -75,7 +67,7 @@ let input = v(inp_src) - v(inn_src)
 let fullscale = v(vrefp_src) - v(vrefn_src)
 let vcm = v(vcm)
 let vdd = v(vdd)
-let nb = v(xdut.xint1.xopamp.nb)
+let nb = v(xdut.xint1.xopamp_nb)
 
 set wr_singlescale
 set wr_vecnames

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from nyadel import loop
-from nyadel.waveform import (MeasurementError, crossings, read_raw, read_table, value_at,
-                             window_mean, window_peak)
+from nyadel.waveform import (MeasurementError, crossings, read_table, value_at, window_mean,
+                             window_peak)
 
 CYCLES = 256
 SWING_RANGE = (0.3, 1.4)
@@ -18,10 +18,6 @@ SOURCES = ("pvdd", "pvrefp", "pvrefn", "pvcm")
 COLUMNS = ("time", "clk", "en", "rst", "ready", "dout", "d", "int1p", "int1n", "int2p", "int2n",
            *SOURCES, "input", "fullscale", "vcm", "vdd", "nb")
 INTEGRATORS = ("int1", "int2")
-
-# op-amp 1's current sources from VDD: tail, load-gate feed, common-mode tail, second stage
-OPAMP1_SOURCES = tuple(f"@m.xdut.xint1.xopamp.{device}.msky130_fd_pr__pfet_01v8[id]"
-                       for device in ("xmt", "xmnf", "xmct", "xm7n", "xm7p"))
 
 # A measured time constant outside this range, in units of its design value, means that the
 # integrator is not integrating, and no floor for its swing is taken from the ideal loop.
@@ -163,25 +159,6 @@ def common_mode(time, columns, reset_fall, period, enable):
     return figures
 
 
-def supply_settling(time, current, rises, reset_fall, first, last):
-    """Op-amp 1's supply current in each of the last clocks before RST falls against its final value.
-
-    The final value is its average over the converting window from first to last. Each clock's
-    average is compared, so the switching ripple within a clock does not count.
-    """
-    before = rises[rises < reset_fall][-(RESET_CYCLES + 1):]
-    if len(before) < RESET_CYCLES + 1:
-        raise MeasurementError("fewer than 10 clocks between EN and the RST fall")
-    final = window_mean(time, current, first, last)
-    if final <= 0:
-        raise MeasurementError("op-amp 1 draws no supply current while converting")
-    averages = cycle_means(time, current, before)
-    worst = averages[np.argmax(np.abs(averages - final))]
-    return {"opamp1_final_ua": final * 1e6,
-            "opamp1_reset_ua": worst * 1e6,
-            "opamp1_current_error_pct": abs(worst - final) / final * 100}
-
-
 def load_gate_settling(time, gate, rises, reset_fall, first, last):
     """Worst clock average of op-amp 1's load gate NB in the last clocks before RST falls, against its final value."""
     before = rises[rises < reset_fall][-(RESET_CYCLES + 1):]
@@ -247,12 +224,6 @@ def measure(columns, wakes=1):
     if len(reset) != 1:
         raise MeasurementError("RST does not fall once between EN and READY")
     figures.update(common_mode(time, columns, reset[0], period, start))
-    try:
-        if "opamp1" not in columns:
-            raise MeasurementError("op-amp 1's current probes are missing")
-        figures.update(supply_settling(time, columns["opamp1"], rises, reset[0], first, last))
-    except MeasurementError as error:
-        print(f"wake: no op-amp 1 current, because {error}", file=sys.stderr)
     figures.update(load_gate_settling(time, columns["nb"], rises, reset[0], first, last))
 
     bits = np.where(value_at(time, columns["dout"], edges[:CYCLES]) > half, 1.0, -1.0)
@@ -299,31 +270,14 @@ def measure(columns, wakes=1):
     return figures
 
 
-def opamp1_current(path, time):
-    """Op-amp 1's supply current on the table's time axis, from the device probes of a raw file."""
-    vectors = {name.lower(): value for name, value in read_raw(path).items()}
-    total = np.zeros_like(time)
-    for probe in OPAMP1_SOURCES:
-        current = vectors.get(f"i({probe})")
-        if current is None:
-            raise MeasurementError(f"{path} lacks {probe}")
-        total += np.interp(time, vectors["time"], current)
-    return total
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="wake.txt")
-    parser.add_argument("--currents", default="opamp1.raw")
     parser.add_argument("--wakes", type=int, default=1)
     options = parser.parse_args(arguments)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         columns = read_table(folder / options.table, COLUMNS)
-        try:
-            columns["opamp1"] = opamp1_current(folder / options.currents, columns["time"])
-        except MeasurementError as error:
-            print(f"wake: no op-amp 1 current, because {error}", file=sys.stderr)
         figures = measure(columns, options.wakes)
     except MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)

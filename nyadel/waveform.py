@@ -32,41 +32,6 @@ def read_table(path, needed):
     return columns
 
 
-def read_raw(path):
-    """Vectors of an ngspice ASCII raw file by name, less those that the circuit lacked.
-
-    ngspice writes a saved probe of a missing device as a column of zeros marked dims=0, so we
-    leave it out.
-    """
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MeasurementError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise MeasurementError(f"{path} is not an ASCII raw file") from error
-    names, present = [], []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise MeasurementError(f"{path} has a garbled variable line: {line!r}")
-        names.append(fields[1])
-        present.append("dims=0" not in fields[3:])
-    try:
-        tokens = np.array(" ".join(lines[values:]).split(), dtype=float)
-    except ValueError as error:
-        raise MeasurementError(f"{path} holds a value that is not a number") from error
-    if len(tokens) == 0 or len(tokens) % (count + 1):
-        raise MeasurementError(f"{path} does not hold whole points of {count} values")
-    data = tokens.reshape(-1, count + 1)[:, 1:]
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    return {name: data[:, k] for k, name in enumerate(names) if present[k]}
-
-
 def crossings(time, value, level, rising):
     """Interpolated times where value crosses level in one direction."""
     above = value >= level

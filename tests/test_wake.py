@@ -15,7 +15,6 @@ ENABLE_AT = 106.25e-9
 RESET_AT = 1.1758e-6
 READY_AT = 1.5758e-6
 CYCLES_AFTER = 262
-FINAL_CURRENT = 450e-6
 
 
 def ramp_wave(time, edges, levels):
@@ -37,13 +36,12 @@ def toggle(time, edges, start_low=True):
 
 def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(),
           resets=(RESET_AT,), readies=(READY_AT,), ready_delay=None, cm=None, early=None,
-          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0), supply=None):
+          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0)):
     """Columns of a wake-up run whose integrators follow the ideal loop from the first RST fall.
 
     early maps an integrator to a function that changes its differential output in place,
     given the time axis and the first edge after READY. cm maps (integrator, window) to a
-    common-mode error in V, held over the 10 cycles before or after the RST fall. supply maps
-    a cycle before the last RST fall (1 is the last) to op-amp 1's current there.
+    common-mode error in V, held over the 10 cycles before or after the RST fall.
     """
     last_ready = readies[-1]
     if ready_delay is not None:
@@ -90,11 +88,7 @@ def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(
     ripple = np.sin(2 * np.pi * time / PERIOD)
     for name, power in zip(wake.SOURCES, sources):
         columns[name] = power + abs(power) * 0.5 * ripple
-    columns["opamp1"] = FINAL_CURRENT * (1 + 0.2 * ripple)
     columns["nb"] = np.full_like(time, 0.6)
-    for cycle, current in (supply or {}).items():
-        end = np.floor(resets[-1] / PERIOD) * PERIOD + EDGE / 2 - (cycle - 1) * PERIOD
-        columns["opamp1"][(time >= end - PERIOD) & (time < end)] = current
     columns["input"] = np.full_like(time, share * FULLSCALE)
     columns["fullscale"] = np.full_like(time, FULLSCALE)
     return columns
@@ -243,89 +237,11 @@ def test_common_mode_windows(name, window):
         assert figures[f"{other}_cm_settled_us"] < 0.01
 
 
-def test_settled_supply_current(settled):
-    assert settled["opamp1_final_ua"] == pytest.approx(450, rel=0.002)
-    assert settled["opamp1_current_error_pct"] < 0.5
-
-
-@pytest.mark.parametrize("low,high", [(1, 3), (3, 1)])
-def test_supply_current_takes_the_worst_clock(low, high):
-    # 360 uA in one clock and 495 uA in another, both within the last 10 before the release
-    figures = wake.measure(build(supply={low: 360e-6, high: 495e-6}))
-    assert figures["opamp1_reset_ua"] == pytest.approx(360, rel=0.005)
-    assert figures["opamp1_current_error_pct"] == pytest.approx(20, abs=0.2)
-
-
-def test_supply_current_outside_the_window_is_not_counted():
-    figures = wake.measure(build(supply={11: 200e-6, 12: 200e-6}))
-    assert figures["opamp1_current_error_pct"] < 0.5
-
-
 def test_load_gate_error():
     columns = build()
     columns["nb"][columns["time"] < RESET_AT - 3 * PERIOD] = 0.45
     columns["nb"][(columns["time"] > RESET_AT - 2 * PERIOD) & (columns["time"] < RESET_AT)] = 0.58
     assert wake.measure(columns)["int1_nb_error_mv"] == pytest.approx(150, abs=1)
-
-
-def test_dead_opamp_gives_no_current_figure(capsys):
-    columns = build()
-    columns["opamp1"][:] = 0.0
-    figures = wake.measure(columns)
-    assert "opamp1_current_error_pct" not in figures
-    assert "op-amp 1" in capsys.readouterr().err
-    assert "swing_ratio" in figures
-
-
-def write_raw(path, time, vectors, missing=()):
-    """An ngspice ASCII raw file of time and vectors; names in missing are marked as ngspice marks an absent probe."""
-    names = ["time", *vectors, *missing]
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
-    for k, name in enumerate(names):
-        kind = "time" if name == "time" else "current"
-        lines.append(f"\t{k}\t{name}\t{kind}" + (" dims=0" if name in missing else ""))
-    lines.append("Values:")
-    columns = [time, *vectors.values(), *[np.zeros_like(time)] * len(missing)]
-    for n in range(len(time)):
-        lines.append(f" {n}\t{columns[0][n]:.15e}")
-        lines += [f"\t{column[n]:.15e}" for column in columns[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def probes(currents):
-    return {f"i({probe})": current for probe, current in zip(wake.OPAMP1_SOURCES, currents)}
-
-
-def test_opamp1_current_sums_its_sources(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    currents = [np.full_like(time, value) for value in (80e-6, 30e-6, 40e-6, 150e-6, 151e-6)]
-    write_raw(tmp_path / "opamp1.raw", time, probes(currents))
-    total = wake.opamp1_current(tmp_path / "opamp1.raw", np.array([0.25e-6, 0.5e-6]))
-    assert total == pytest.approx([451e-6, 451e-6])
-
-
-def test_absent_device_probe_fails(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    currents = probes([np.full_like(time, 1e-4)] * 5)
-    absent = next(iter(currents))
-    del currents[absent]
-    write_raw(tmp_path / "opamp1.raw", time, currents, missing=(absent,))
-    with pytest.raises(MeasurementError, match="xmt"):
-        wake.opamp1_current(tmp_path / "opamp1.raw", time)
-
-
-def test_garbled_raw_file_fails(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    write_raw(tmp_path / "opamp1.raw", time, probes([np.full_like(time, 1e-4)] * 5))
-    text = (tmp_path / "opamp1.raw").read_text()
-    (tmp_path / "opamp1.raw").write_text(text.replace("1.000000000000000e-04", "x", 1))
-    with pytest.raises(MeasurementError):
-        wake.opamp1_current(tmp_path / "opamp1.raw", time)
-    (tmp_path / "opamp1.raw").write_text(text.rsplit("\t", 2)[0])
-    with pytest.raises(MeasurementError):
-        wake.opamp1_current(tmp_path / "opamp1.raw", time)
 
 
 def test_active_power_counts_each_source_by_magnitude(settled):
@@ -401,25 +317,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     keep = slice(None, None, 4)
     data = np.column_stack([columns[name][keep] for name in wake.COLUMNS])
     np.savetxt(tmp_path / "second.txt", data, header=" ".join(wake.COLUMNS), comments="")
-    share = 0.2 * np.ones(5)
-    write_raw(tmp_path / "opamp1.raw", columns["time"][keep],
-              probes([columns["opamp1"][keep] * part for part in share]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert wake.main(["--table", "second.txt"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["mean_error_pct"]) < 0.5
     assert float(printed["swing_ratio"]) == pytest.approx(1.0)
-    assert float(printed["opamp1_final_ua"]) == pytest.approx(450, rel=0.01)
-
-
-def test_main_without_current_probes_leaves_out_their_figures(tmp_path, monkeypatch, capsys):
-    columns = build()
-    keep = slice(None, None, 4)
-    data = np.column_stack([columns[name][keep] for name in wake.COLUMNS])
-    np.savetxt(tmp_path / "wake.txt", data, header=" ".join(wake.COLUMNS), comments="")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert wake.main([]) == 0
-    captured = capsys.readouterr()
-    assert "opamp1_current_error_pct" not in captured.out
-    assert "opamp1.raw is missing" in captured.err
-    assert "int1_cm_before_mv" in captured.out
+    assert float(printed["int1_nb_error_mv"]) < 1
