@@ -1,0 +1,75 @@
+Long runs
+=========
+
+These runs are too long for CI, so they are made by hand with ``make sine`` and ``make crossings`` and recorded
+here with the commit they ran on. Failures stay in the record.
+
+Coherent sine on the whole circuit
+----------------------------------
+
+``make sine`` runs the whole circuit on transistors from EN with a coherent differential sine, skips 64 clocks
+after READY, and takes the bitstream over the next 4096 clocks (``nyadel.spectrum``: Hann window, tone at bin 3,
+29.3 kHz, so that the second and third harmonics fall in the 200 kHz band). Devices are silent in a transient, so
+these figures carry quantization noise and distortion but no thermal noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Input
+     - SNDR
+     - HD2
+     - HD3
+   * - commit d26bb11, first integrator on its schematic
+     - slow
+     - -6 dBFS
+     - 69.9 dB
+     - -80.7 dBc
+     - -79.7 dBc
+   * - commit d26bb11, first integrator on its schematic
+     - slow
+     - -12 dBFS
+     - 62.1 dB
+     - -76.8 dBc
+     - -69.7 dBc
+   * - commit d26bb11, first integrator on its schematic
+     - tt
+     - -6 dBFS
+     - 70.3 dB
+     - -77.0 dBc
+     - -74.0 dBc
+   * - commit d26bb11, first integrator on its schematic
+     - tt
+     - -12 dBFS
+     - 66.0 dB
+     - -80.8 dBc
+     - -78.6 dBc
+
+The third harmonic at slow misses the project's goal of -80 dBc at -12 dBFS by 10 dB, and meets it at -6 dBFS
+only within 0.3 dB. It is not a static nonlinearity of the input path. With the input gate on the virtual-ground
+side, the ``linearity`` bench reads the path's bow as -95 dBc of third harmonic at slow, and the harmonic is
+larger at -12 dBFS than at -6 dBFS, where a static curve would give the reverse.
+
+The ideal loop of ``nyadel/loop.py``, fed the same tone over the same record, reproduces the loss once it is given
+the integrators' time constants that ``wake`` measures. With the design values it reads 69 to 71 dB and -82 to
+-88 dBc at -12 dBFS over three starting phases, and 74 to 77 dB and -87 to -89 dBc at -6 dBFS. With int1 and int2
+at 1.16 and 1.06 of their design values (as measured at tt) it reads 63 to 66 dB and -78 to -83 dBc at -12 dBFS,
+and at 1.49 and 1.35 (as measured at slow) 63 to 66 dB and -78 to -83 dBc, with -78 dBc at -6 dBFS. The
+first integrator integrates 16% slowly even at tt, because op-amp 1's virtual ground follows the output ramp: at
+a 45 to 57 MHz unity-gain frequency the ramp of a DAC step leaves some 50 mV of differential error at X against
+0.5 V of drive (see the ``assist`` plot in the README). At slow the passives add another 27%.
+
+So the remaining distortion and the SNDR loss at -12 dBFS come from loop coefficients that move with the RC
+corner and with op-amp 1's bandwidth, not from a nonlinear element. Note too that a 4096-clock record holds the
+ideal loop's own pattern harmonics within 2 to 8 dB of the goal at -12 dBFS. The attempts so far:
+
+1. The input gate moved to the virtual-ground side of R1, with matching gates in the DAC1 branches: the third
+   harmonic at -6 dBFS and slow went from -59 dBc (before this work) to -79.7 dBc in the run above.
+2. The assistant's tail raised from 15 uA to 25 uA a side, in the same run, so that op-amp 1 handles less
+   of each DAC step at slow. The run cannot separate its effect from the first attempt's.
+3. The ideal loop at the measured time constants, above, which points at the coefficients.
+
+Removing the mechanism needs the first integrator's RC product held near its design value at every corner (a
+trimmed or tracking C1) or an op-amp 1 fast enough that its virtual ground stays within a few millivolts, and
+the loop model will have to carry both. It stays open in ``signoff/pending`` as ``sine_hd3_slow``.
