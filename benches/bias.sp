@@ -25,7 +25,8 @@ vmeasb1 supb loadb1 0
 vmeasb2 supb loadb2 0
 xloadb1 loadb1 ibb1 bias_load mirrors=84
 xloadb2 loadb2 ibb2 bias_load mirrors=36
-xpor supb 0 porb nyadel_por
+vvcm vcm 0 {vcm}
+xpor supb 0 vcm enb porb nyadel_por
 cporb porb 0 20f
 
 .control

@@ -7,7 +7,7 @@ xgate CLK EN VSS VSS VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
 * wake-up control
 * The sequencer's clock stops once READY is high, because its saturated count needs no clock
 * and its flops would otherwise burn power on every cycle.
-xpor VDD VSS PORB nyadel_por
+xpor VDD VSS VCM EN PORB nyadel_por
 xready_inv READY VSS VSS VDD VDD READYB sky130_fd_sc_hd__inv_1
 xseq_gate GCLK READYB VSS VSS VDD VDD SEQCLK sky130_fd_sc_hd__dlclkp_4
 xseq VDD VSS SEQCLK EN PORB RST READY nyadel_seq

@@ -1,8 +1,77 @@
-* Nyadel power-on reset: gated RC delay into a Schmitt trigger
+* Nyadel power-on reset: supply-level detector against VCM, and a power-up delay
 
-.subckt nyadel_por VDD VSS PORB
+.subckt nyadel_por VDD VSS VCM EN PORB
 
-* supply gate and RC
+* supply divider
+* The trip is VCM times the string's ratio, so the string repeats one unit (112 kOhm,
+* 0.35 x 112 um) to hold that ratio over the resistor corners. The rising trip is 32/17 VCM
+* = 1.694 V less about 0.5% of comparator offset. While the output is high RH adds 0.3 of a
+* unit, which takes the falling trip about 13 mV lower. About 0.45 uA at 1.8 V.
+xrt1 VDD T1 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt12 T11 T12 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt13 T12 T13 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt14 T13 T14 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrt15 T14 DIV VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb1 DIV B1 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb2 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb3 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb4 B3 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb7 B6 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb8 B7 B8 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb9 B8 B9 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb10 B9 B10 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb11 B10 B11 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb12 B11 B12 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb13 B12 B13 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb17 B16 HYS VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=34
+* shorts RH while the supply is below the trip
+xmhys HYS BELOW BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch sits at the bottom, so the string floats up to VDD while EN is low and DIV starts
+* above VCM. Otherwise DIV would have to charge up through 0.9 MOhm on every enable, and at
+* slow, 24 mV above the trip, that held PORB low for several hundred ns.
+* a few kOhm against 3.6 MOhm
+xmdivon BOTTOM EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator, DIV against VCM
+* Once enabled, a comparator with no tail current or no mirror headroom lets OUTC fall, so it
+* reads a low supply.
+* 8 um2 pairs and loads keep the offset near 2 mV, about 4 mV of trip
+xmin1 MIR DIV TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin2 OUTC VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C
+xmld1 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmld2 OUTC MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, about 0.25 uA from the 0.35 V left under VCM
+xmtail TAIL EN TSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrtail TSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
+* holds OUTC high while disabled, so the comparator starts out reading a good supply
+xmpre OUTC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level inverter
+* OUTC only falls to the tail node, 0.3 to 0.45 V, so the pull-down is a long stack that
+* stays near off there.
+xmlvp BELOW OUTC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlvn1 BELOW OUTC LVS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlvn2 LVS OUTC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-up delay
+* This part needs no reference and no enable, and covers a supply ramp before VCM is up.
 * The standard PMOS with its gate at VSS only conducts once VDD is near its 1 V threshold,
 * so the RC does not start to charge on the bottom of a supply ramp.
 xmgate GATED VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,8 +87,10 @@ xmsn1 SN RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 xmsn2 TRIPB RAMP SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsnf SN TRIPB VDD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output driver
-xmop PORB TRIPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmon PORB TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output, PORB = not (BELOW or TRIPB)
+xmop1 PO1 BELOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmop2 PORB TRIPB PO1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon1 PORB BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon2 PORB TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends nyadel_por

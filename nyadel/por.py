@@ -1,0 +1,178 @@
+"""Figures of the power-on reset benches: trip levels and whether READY is ever wrong."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from nyadel import wake
+from nyadel.waveform import MeasurementError, crossings, read_table, value_at
+
+GRACE_CYCLES = 4
+RESET_CYCLES = 42
+
+# Below this supply the logic is taken as unpowered, so every output counts as low. A flop
+# that keeps its count through such a dip shows up as a READY rise too soon after PORB.
+LOGIC_SUPPLY = 0.9
+
+DETECTOR_CASES = ("trip", "slow", "mid", "short")
+LOGIC_CASES = {"ramp": True, "short": False, "dip07": True, "dip03": True, "dip00": True}
+CIRCUIT_COLUMNS = ("time", "clk", "vdd", "porb", "ready", "int1p", "int1n", "int2p", "int2n")
+
+
+def logic_margin(vdd, signal):
+    """Signal above half the supply, forced low where the supply is too low for logic."""
+    return np.where(vdd >= LOGIC_SUPPLY, signal - vdd / 2, -LOGIC_SUPPLY / 2)
+
+
+def edges(time, vdd, signal):
+    margin = logic_margin(vdd, signal)
+    return crossings(time, margin, 0.0, rising=True), crossings(time, margin, 0.0, rising=False)
+
+
+def trip_levels(time, vdd, porb):
+    """Supply at PORB's first rise and at its first fall after that."""
+    rises, falls = edges(time, vdd, porb)
+    if len(rises) == 0:
+        raise MeasurementError("PORB never rises")
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise MeasurementError("PORB never falls once the supply falls")
+    if np.any(np.diff(value_at(time, vdd, [rises[0], falls[0]])) >= 0):
+        raise MeasurementError("the supply is not falling when PORB falls")
+    return float(value_at(time, vdd, rises[0])), float(value_at(time, vdd, falls[0]))
+
+
+def ramp_invalid(time, vdd, porb, rise_trip):
+    """A ramp must raise PORB once, at or above the slow ramp's trip, and keep it high."""
+    rises, falls = edges(time, vdd, porb)
+    if len(rises) != 1 or np.any(falls > rises[0]):
+        return True
+    return bool(value_at(time, vdd, rises[0]) < rise_trip)
+
+
+def short_invalid(time, vdd, porb):
+    """A ramp that stops below the supply range must never raise PORB."""
+    rises, _ = edges(time, vdd, porb)
+    return len(rises) > 0
+
+
+def ready_invalid(time, vdd, porb, ready, period, recovers):
+    """READY must fall within the grace clocks of PORB falling, wait RESET_CYCLES clocks after
+    PORB rises, and, where the case recovers, rise again after the last PORB rise."""
+    porb_rises, porb_falls = edges(time, vdd, porb)
+    ready_rises, _ = edges(time, vdd, ready)
+    ready_high = logic_margin(vdd, ready) > 0
+    porb_high = logic_margin(vdd, porb) > 0
+
+    for fall in porb_falls:
+        later = porb_rises[porb_rises > fall]
+        end = later[0] if len(later) else time[-1]
+        if np.any(ready_high & (time >= fall + GRACE_CYCLES * period) & (time <= end)):
+            return True
+    if ready_high[0] and not porb_high[0]:
+        return True
+
+    for rise in ready_rises:
+        before = porb_rises[porb_rises < rise]
+        if len(before) == 0 or rise - before[-1] < RESET_CYCLES * period:
+            return True
+
+    if recovers:
+        if len(porb_rises) == 0:
+            return True
+        if not np.any(ready_rises > porb_rises[-1]):
+            return True
+    return False
+
+
+def clock_period(time, clock, level):
+    rises = crossings(time, clock, level, rising=True)
+    if len(rises) < 3:
+        raise MeasurementError("fewer than three clock edges")
+    return float(np.median(np.diff(rises)))
+
+
+def early_range(columns, start, period):
+    """Lowest and highest integrator output over the wake's early window after start."""
+    time = columns["time"]
+    stop = start + wake.EARLY_CYCLES * period
+    if time[-1] < stop:
+        raise MeasurementError("the run ends inside the early window after READY")
+    inside = (time >= start) & (time <= stop)
+    outputs = [columns[name][inside] for name in ("int1p", "int1n", "int2p", "int2n")]
+    return float(min(map(np.min, outputs))), float(max(map(np.max, outputs)))
+
+
+def measure_detector(columns):
+    time = columns["time"]
+    rise_trip, fall_trip = trip_levels(time, columns["vdd_trip"], columns["porb_trip"])
+    invalid = int(ramp_invalid(time, columns["vdd_slow"], columns["porb_slow"], rise_trip))
+    invalid += int(ramp_invalid(time, columns["vdd_mid"], columns["porb_mid"], rise_trip))
+    invalid += int(short_invalid(time, columns["vdd_short"], columns["porb_short"]))
+    return {"rise_trip_v": rise_trip, "fall_trip_v": fall_trip,
+            "hysteresis_v": rise_trip - fall_trip,
+            "trip_with_step_v": 2 * rise_trip - fall_trip, "invalid": invalid}
+
+
+def measure_logic(columns):
+    time = columns["time"]
+    period = clock_period(time, columns["clock"], columns["clock"].max() / 2)
+    invalid = 0
+    for case, recovers in LOGIC_CASES.items():
+        wrong = ready_invalid(time, columns["vdd_" + case], columns["porb_" + case],
+                              columns["ready_" + case], period, recovers)
+        if wrong:
+            print(f"por: READY is wrong in case {case}", file=sys.stderr)
+        invalid += int(wrong)
+    return {"invalid": invalid}
+
+
+def measure_circuit(columns):
+    time, vdd = columns["time"], columns["vdd"]
+    period = clock_period(time, columns["clk"], np.median(vdd) / 2)
+    invalid = ready_invalid(time, vdd, columns["porb"], columns["ready"], period, recovers=True)
+    if invalid:
+        print("por: READY is wrong around the dip", file=sys.stderr)
+        return {"invalid": 1}
+
+    ready_rises, _ = edges(time, vdd, columns["ready"])
+    low, high = early_range(columns, ready_rises[-1], period)
+    if low < wake.SWING_RANGE[0] or high > wake.SWING_RANGE[1]:
+        print("por: an integrator leaves its range after READY", file=sys.stderr)
+        invalid = True
+    return {"early_low_v": low, "early_high_v": high, "invalid": int(invalid)}
+
+
+BENCHES = {
+    "detector": ("por.txt", measure_detector,
+                 ("time",) + tuple(f"{kind}_{case}" for case in DETECTOR_CASES
+                                   for kind in ("vdd", "porb"))),
+    "logic": ("por_logic.txt", measure_logic,
+              ("time", "clock") + tuple(f"{kind}_{case}" for case in LOGIC_CASES
+                                        for kind in ("vdd", "porb", "ready"))),
+    "circuit": ("por_dip.txt", measure_circuit, CIRCUIT_COLUMNS),
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m nyadel.por {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    name, measure, needed = BENCHES[arguments[0]]
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read_table(folder / name, needed))
+    except MeasurementError as error:
+        print(f"por: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        if np.isfinite(value):
+            print(f"{key} = {value:.6g}")
+        else:
+            print(f"por: no finite {key}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

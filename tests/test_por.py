@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from nyadel import por
+from nyadel.waveform import MeasurementError
+
+PERIOD = 25e-9
+VDD = 1.8
+STEP = 1e-9
+
+
+def step(time, at, low, high):
+    """Low before at, high after, with a 1 ns edge."""
+    return np.interp(time, [at, at + 1e-9], [low, high])
+
+
+def pulse(time, start, stop, level):
+    return np.where((time >= start) & (time < stop), level, 0.0)
+
+
+def detector_case(time, rise_trip, fall_trip):
+    """A crawl up to VDD and back down, with an ideal detector."""
+    vdd = np.interp(time, [0, 10e-6, 160e-6, 170e-6, 345e-6], [0, 1.5, VDD, VDD, 1.45])
+    rising = time <= 170e-6
+    high = np.where(rising, vdd >= rise_trip, vdd >= fall_trip)
+    return vdd, np.where(high, vdd, 0.0)
+
+
+def detector_columns(rise_trip=1.68, fall_trip=1.665, short_top=1.55):
+    time = np.arange(0, 350e-6, 10e-9)
+    vdd_trip, porb_trip = detector_case(time, rise_trip, fall_trip)
+    vdd_slow = np.interp(time, [0, 100e-6, 350e-6], [0, VDD, VDD])
+    porb_slow = np.where(vdd_slow >= rise_trip + 0.005, vdd_slow, 0.0)
+    vdd_mid = np.interp(time, [0, 20e-6, 350e-6], [0, VDD, VDD])
+    porb_mid = np.where(vdd_mid >= rise_trip + 0.01, vdd_mid, 0.0)
+    vdd_short = np.interp(time, [0, 100e-6, 350e-6], [0, short_top, short_top])
+    porb_short = np.where(vdd_short >= rise_trip, vdd_short, 0.0)
+    return {"time": time, "vdd_trip": vdd_trip, "porb_trip": porb_trip, "vdd_slow": vdd_slow,
+            "porb_slow": porb_slow, "vdd_mid": vdd_mid, "porb_mid": porb_mid,
+            "vdd_short": vdd_short, "porb_short": porb_short}
+
+
+def test_trip_levels_known_answer():
+    figures = por.measure_detector(detector_columns())
+    assert figures["rise_trip_v"] == pytest.approx(1.68, abs=1e-3)
+    assert figures["fall_trip_v"] == pytest.approx(1.665, abs=1e-3)
+    assert figures["hysteresis_v"] == pytest.approx(0.015, abs=1e-3)
+    assert figures["trip_with_step_v"] == pytest.approx(1.695, abs=2e-3)
+    assert figures["invalid"] == 0
+
+
+def test_short_ramp_that_releases_is_invalid():
+    assert por.measure_detector(detector_columns(short_top=1.70))["invalid"] == 1
+
+
+def test_ramp_that_releases_below_the_trip_is_invalid():
+    columns = detector_columns()
+    columns["porb_mid"] = np.where(columns["vdd_mid"] >= 1.6, columns["vdd_mid"], 0.0)
+    assert por.measure_detector(columns)["invalid"] == 1
+
+
+def test_detector_that_never_releases_fails():
+    columns = detector_columns()
+    columns["porb_trip"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError):
+        por.measure_detector(columns)
+
+
+def test_swapped_porb_fails():
+    columns = detector_columns()
+    columns["porb_trip"] = np.where(columns["porb_trip"] > 0, 0.0, columns["vdd_trip"])
+    with pytest.raises(MeasurementError):
+        por.measure_detector(columns)
+
+
+def logic_trace(porb_rise, ready_rise, dip=None, ready_fall=None):
+    """Supply, PORB and READY of one case, with an optional dip to 0.7 V."""
+    time = np.arange(0, 5.3e-6, STEP)
+    vdd = np.full_like(time, VDD)
+    porb = step(time, porb_rise, 0.0, VDD)
+    ready = step(time, ready_rise, 0.0, VDD)
+    if dip is not None:
+        start, stop, release = dip
+        vdd = np.interp(time, [0, start, start + 100e-9, stop, stop + 100e-9, 6e-6],
+                        [VDD, VDD, 0.7, 0.7, VDD, VDD])
+        porb = np.minimum(porb - step(time, start + 20e-9, 0.0, VDD) + step(time, release, 0.0, VDD),
+                          vdd)
+        porb = np.clip(porb, 0.0, None)
+        fall = ready_fall if ready_fall is not None else start + 30e-9
+        ready = np.clip(ready - step(time, fall, 0.0, VDD), 0.0, None)
+        ready = np.minimum(ready, vdd)
+    return time, vdd, porb, ready
+
+
+def test_ready_after_59_clocks_is_valid():
+    time, vdd, porb, ready = logic_trace(1.0e-6, 1.0e-6 + 59 * PERIOD)
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_ready_after_40_clocks_is_invalid():
+    time, vdd, porb, ready = logic_trace(1.0e-6, 1.0e-6 + 40 * PERIOD)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_period_taken_at_half_is_caught():
+    time, vdd, porb, ready = logic_trace(1.0e-6, 1.0e-6 + 50 * PERIOD)
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+    assert por.ready_invalid(time, vdd, porb, ready, 2 * PERIOD, recovers=True)
+
+
+def test_ready_before_porb_is_invalid():
+    time, vdd, porb, ready = logic_trace(2.0e-6, 1.0e-6)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_case_that_never_recovers_is_invalid():
+    time, vdd, porb, ready = logic_trace(1.0e-6, 9e-6)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=False)
+
+
+def test_dip_with_restart_is_valid():
+    time, vdd, porb, ready = logic_trace(0.2e-6, 0.2e-6 + 59 * PERIOD, dip=(2e-6, 3.1e-6, 3.3e-6))
+    ready = np.maximum(ready, step(time, 3.3e-6 + 59 * PERIOD, 0.0, VDD))
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_dip_with_late_ready_fall_is_invalid():
+    # a 1.2 V dip keeps the logic powered, so READY has to fall on its own
+    time, vdd, porb, ready = logic_trace(0.2e-6, 0.2e-6 + 59 * PERIOD, dip=(2e-6, 3.1e-6, 3.3e-6),
+                                         ready_fall=2e-6 + 20e-9 + 6 * PERIOD)
+    vdd = np.interp(time, [0, 2e-6, 2.1e-6, 3.1e-6, 3.2e-6, 6e-6], [VDD, VDD, 1.2, 1.2, VDD, VDD])
+    ready = np.maximum(ready, step(time, 3.3e-6 + 59 * PERIOD, 0.0, VDD))
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_dip_that_keeps_the_count_is_invalid():
+    # PORB never falls on its own and READY comes back with the supply
+    time = np.arange(0, 5.3e-6, STEP)
+    vdd = np.interp(time, [0, 2e-6, 2.1e-6, 3.1e-6, 3.2e-6, 6e-6], [VDD, VDD, 0.7, 0.7, VDD, VDD])
+    porb = np.minimum(step(time, 0.2e-6, 0.0, VDD), vdd)
+    ready = np.minimum(step(time, 0.2e-6 + 59 * PERIOD, 0.0, VDD), vdd)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def circuit_columns(ready_cycles=59, rail=None):
+    """A dip to 0.7 V, PORB back at 3.3 us and READY ready_cycles clocks later."""
+    time = np.arange(0, 5.6e-6, 0.25e-9)
+    vdd = np.interp(time, [0, 1.9e-6, 2.0e-6, 3.0e-6, 3.1e-6, 6e-6], [VDD, VDD, 0.7, 0.7, VDD, VDD])
+    clk = np.where((time % PERIOD) < PERIOD / 2, vdd, 0.0)
+    porb = np.minimum(step(time, 0.2e-6, 0.0, VDD) - step(time, 1.92e-6, 0.0, VDD)
+                      + step(time, 3.3e-6, 0.0, VDD), vdd)
+    ready_at = 3.3e-6 + ready_cycles * PERIOD
+    ready = np.minimum(step(time, 0.2e-6 + 59 * PERIOD, 0.0, VDD) - step(time, 1.93e-6, 0.0, VDD)
+                       + step(time, ready_at, 0.0, VDD), vdd)
+    swing = 0.2 * np.sin(2 * np.pi * time / (8 * PERIOD))
+    int1p = 0.9 + swing / 2
+    if rail is not None:
+        int1p = np.where((time > ready_at + 10 * PERIOD) & (time < ready_at + 12 * PERIOD), rail, int1p)
+    return {"time": time, "clk": clk, "vdd": vdd, "porb": porb, "ready": ready,
+            "int1p": int1p, "int1n": 0.9 - swing / 2,
+            "int2p": 0.9 + swing / 2, "int2n": 0.9 - swing / 2}
+
+
+def test_circuit_dip_known_answer():
+    figures = por.measure_circuit(circuit_columns())
+    assert figures["early_low_v"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["early_high_v"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["invalid"] == 0
+
+
+def test_circuit_dip_with_early_ready_is_invalid():
+    assert por.measure_circuit(circuit_columns(ready_cycles=30))["invalid"] == 1
+
+
+def test_integrator_at_a_rail_after_ready_is_invalid():
+    assert por.measure_circuit(circuit_columns(rail=1.6))["invalid"] == 1
+    assert por.measure_circuit(circuit_columns(rail=0.2))["invalid"] == 1
+
+
+def test_run_ending_inside_the_early_window_fails():
+    columns = circuit_columns()
+    inside = columns["time"] < 3.3e-6 + 70 * PERIOD
+    with pytest.raises(MeasurementError):
+        por.measure_circuit({name: value[inside] for name, value in columns.items()})
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert por.main(["detector"]) == 1
+
+
+def test_garbled_table_fails(tmp_path, monkeypatch):
+    (tmp_path / "por_logic.txt").write_text("time clock\n0 0\nnot numbers\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert por.main(["logic"]) == 1
+
+
+def test_table_lacking_a_case_fails(tmp_path, monkeypatch):
+    (tmp_path / "por.txt").write_text("time vdd_trip porb_trip\n0 0 0\n1 1 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert por.main(["detector"]) == 1
+
+
+def test_unknown_bench_is_refused():
+    assert por.main(["ramp"]) == 2
