@@ -34,10 +34,11 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(xdut.porb) v(ready) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+save v(clk) v(vdd) v(en) v(xdut.porb) v(ready) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 tran 100p 5.6u 0 1n
 let clk = v(clk)
 let vdd = v(vdd)
+let en = v(en)
 let porb = v(xdut.porb)
 let ready = v(ready)
 let int1p = v(xdut.int1p)
@@ -46,6 +47,6 @@ let int2p = v(xdut.int2p)
 let int2n = v(xdut.int2n)
 set wr_singlescale
 set wr_vecnames
-wrdata por_dip.txt clk vdd porb ready int1p int1n int2p int2n
+wrdata por_dip.txt clk vdd en porb ready int1p int1n int2p int2n
 .endc
 .end

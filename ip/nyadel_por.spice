@@ -4,9 +4,9 @@
 
 * supply divider
 * The trip is VCM times the string's ratio, so the string repeats one unit (112 kOhm,
-* 0.35 x 112 um) to hold that ratio over the resistor corners. The rising trip is 32/17 VCM
-* = 1.694 V less about 0.5% of comparator offset. While the output is high RH adds 0.3 of a
-* unit, which takes the falling trip about 13 mV lower. About 0.45 uA at 1.8 V.
+* 0.35 x 112 um) to hold that ratio over the resistor corners. With the trim the rising trip
+* is 1.691 V, less 0.2% to 0.6% of systematic comparator offset. While the output is high RH
+* adds 0.3 of a unit, which takes the falling trip about 15 mV lower. About 0.45 uA at 1.8 V.
 xrt1 VDD T1 VSS sky130_fd_pr__res_high_po w=0.35 l=112
 xrt2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=112
 xrt3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=112
@@ -38,7 +38,9 @@ xrb13 B12 B13 VSS sky130_fd_pr__res_high_po w=0.35 l=112
 xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=112
 xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=112
 xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb17 B16 HYS VSS sky130_fd_pr__res_high_po w=0.35 l=112
+xrb17 B16 TRIM VSS sky130_fd_pr__res_high_po w=0.35 l=112
+* trim, 3 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
+xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=34
 * shorts RH while the supply is below the trip
 xmhys HYS BELOW BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,7 +53,7 @@ xmdivon BOTTOM EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * comparator, DIV against VCM
 * Once enabled, a comparator with no tail current or no mirror headroom lets OUTC fall, so it
 * reads a low supply.
-* 8 um2 pairs and loads keep the offset near 2 mV, about 4 mV of trip
+* 8 um2 pairs and loads, for roughly 2 mV of offset sigma, 4 mV of trip
 xmin1 MIR DIV TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmin2 OUTC VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C
@@ -65,8 +67,9 @@ xmpre OUTC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * level inverter
 * OUTC only falls to the tail node, 0.3 to 0.45 V, so the pull-down is a long stack that
-* stays near off there.
-xmlvp BELOW OUTC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stays near off there. The pull-up has the low threshold so that BELOW rises ahead of the
+* output's pull-up as a collapsed supply returns, which keeps PORB from a glitch there.
+xmlvp BELOW OUTC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmlvn1 BELOW OUTC LVS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlvn2 LVS OUTC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -88,8 +91,9 @@ xmsn2 TRIPB RAMP SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xmsnf SN TRIPB VDD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output, PORB = not (BELOW or TRIPB)
-xmop1 PO1 BELOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmop2 PORB TRIPB PO1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-up, only the sequencer's reset gate to drive
+xmop1 PO1 BELOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmop2 PORB TRIPB PO1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon1 PORB BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon2 PORB TRIPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

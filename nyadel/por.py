@@ -16,8 +16,9 @@ RESET_CYCLES = 42
 LOGIC_SUPPLY = 0.9
 
 DETECTOR_CASES = ("trip", "slow", "mid", "short")
-LOGIC_CASES = {"ramp": True, "short": False, "dip07": True, "dip03": True, "dip00": True}
-CIRCUIT_COLUMNS = ("time", "clk", "vdd", "porb", "ready", "int1p", "int1n", "int2p", "int2n")
+RAMP_CASES = {"ramp": True, "short": False}
+DIP_CASES = {"dips": True}
+CIRCUIT_COLUMNS = ("time", "clk", "vdd", "en", "porb", "ready", "int1p", "int1n", "int2p", "int2n")
 
 
 def logic_margin(vdd, signal):
@@ -57,22 +58,33 @@ def short_invalid(time, vdd, porb):
     return len(rises) > 0
 
 
+def released(en, porb):
+    """The sequencer's own reset release, EN and PORB."""
+    return np.minimum(en, porb)
+
+
 def ready_invalid(time, vdd, porb, ready, period, recovers):
     """READY must fall within the grace clocks of PORB falling, wait RESET_CYCLES clocks after
-    PORB rises, and, where the case recovers, rise again after the last PORB rise."""
+    PORB rises, and, where the case recovers, rise again after every PORB rise. PORB here is
+    the sequencer's release, EN and PORB together."""
     porb_rises, porb_falls = edges(time, vdd, porb)
-    ready_rises, _ = edges(time, vdd, ready)
-    ready_high = logic_margin(vdd, ready) > 0
+    returns = crossings(time, vdd, LOGIC_SUPPLY, rising=True)
     porb_high = logic_margin(vdd, porb) > 0
+    ready_high = logic_margin(vdd, ready) > 0
 
-    for fall in porb_falls:
-        later = porb_rises[porb_rises > fall]
-        end = later[0] if len(later) else time[-1]
-        if np.any(ready_high & (time >= fall + GRACE_CYCLES * period) & (time <= end)):
-            return True
-    if ready_high[0] and not porb_high[0]:
+    # Flops keep their state through a supply too low for logic, so READY may show again as
+    # the supply returns. The grace clocks therefore also run from each return with PORB low.
+    excused = np.zeros_like(ready_high)
+    for start in np.concatenate([porb_falls, returns]):
+        excused |= (time >= start) & (time < start + GRACE_CYCLES * period)
+    excused &= ~porb_high
+    if np.any(ready_high & ~porb_high & ~excused):
         return True
 
+    counted = ready_high & ~excused
+    ready_rises = time[1:][counted[1:] & ~counted[:-1]]
+    if counted[0]:
+        ready_rises = np.concatenate([[time[0]], ready_rises])
     for rise in ready_rises:
         before = porb_rises[porb_rises < rise]
         if len(before) == 0 or rise - before[-1] < RESET_CYCLES * period:
@@ -81,8 +93,11 @@ def ready_invalid(time, vdd, porb, ready, period, recovers):
     if recovers:
         if len(porb_rises) == 0:
             return True
-        if not np.any(ready_rises > porb_rises[-1]):
-            return True
+        for rise in porb_rises:
+            later = porb_falls[porb_falls > rise]
+            end = later[0] if len(later) else time[-1]
+            if not np.any((ready_rises > rise) & (ready_rises < end)):
+                return True
     return False
 
 
@@ -115,13 +130,14 @@ def measure_detector(columns):
             "trip_with_step_v": 2 * rise_trip - fall_trip, "invalid": invalid}
 
 
-def measure_logic(columns):
+def measure_logic(columns, cases):
     time = columns["time"]
     period = clock_period(time, columns["clock"], columns["clock"].max() / 2)
     invalid = 0
-    for case, recovers in LOGIC_CASES.items():
-        wrong = ready_invalid(time, columns["vdd_" + case], columns["porb_" + case],
-                              columns["ready_" + case], period, recovers)
+    for case, recovers in cases.items():
+        release = released(columns["en_" + case], columns["porb_" + case])
+        wrong = ready_invalid(time, columns["vdd_" + case], release, columns["ready_" + case],
+                              period, recovers)
         if wrong:
             print(f"por: READY is wrong in case {case}", file=sys.stderr)
         invalid += int(wrong)
@@ -131,7 +147,8 @@ def measure_logic(columns):
 def measure_circuit(columns):
     time, vdd = columns["time"], columns["vdd"]
     period = clock_period(time, columns["clk"], np.median(vdd) / 2)
-    invalid = ready_invalid(time, vdd, columns["porb"], columns["ready"], period, recovers=True)
+    release = released(columns["en"], columns["porb"])
+    invalid = ready_invalid(time, vdd, release, columns["ready"], period, recovers=True)
     if invalid:
         print("por: READY is wrong around the dip", file=sys.stderr)
         return {"invalid": 1}
@@ -144,13 +161,19 @@ def measure_circuit(columns):
     return {"early_low_v": low, "early_high_v": high, "invalid": int(invalid)}
 
 
+def logic_columns(cases):
+    return ("time", "clock") + tuple(f"{kind}_{case}" for case in cases
+                                     for kind in ("vdd", "en", "porb", "ready"))
+
+
 BENCHES = {
     "detector": ("por.txt", measure_detector,
                  ("time",) + tuple(f"{kind}_{case}" for case in DETECTOR_CASES
                                    for kind in ("vdd", "porb"))),
-    "logic": ("por_logic.txt", measure_logic,
-              ("time", "clock") + tuple(f"{kind}_{case}" for case in LOGIC_CASES
-                                        for kind in ("vdd", "porb", "ready"))),
+    "ramps": ("por_ramps.txt", lambda columns: measure_logic(columns, RAMP_CASES),
+              logic_columns(RAMP_CASES)),
+    "dips": ("por_dips.txt", lambda columns: measure_logic(columns, DIP_CASES),
+             logic_columns(DIP_CASES)),
     "circuit": ("por_dip.txt", measure_circuit, CIRCUIT_COLUMNS),
 }
 

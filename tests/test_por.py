@@ -134,12 +134,40 @@ def test_dip_with_late_ready_fall_is_invalid():
     assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
 
 
+def test_second_release_without_ready_is_invalid():
+    time, vdd, porb, ready = logic_trace(0.2e-6, 0.2e-6 + 59 * PERIOD, dip=(2e-6, 3.1e-6, 3.3e-6))
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
 def test_dip_that_keeps_the_count_is_invalid():
     # PORB never falls on its own and READY comes back with the supply
     time = np.arange(0, 5.3e-6, STEP)
     vdd = np.interp(time, [0, 2e-6, 2.1e-6, 3.1e-6, 3.2e-6, 6e-6], [VDD, VDD, 0.7, 0.7, VDD, VDD])
     porb = np.minimum(step(time, 0.2e-6, 0.0, VDD), vdd)
     ready = np.minimum(step(time, 0.2e-6 + 59 * PERIOD, 0.0, VDD), vdd)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def returning_supply(glitch):
+    """A dip to 0.7 V where READY shows for glitch seconds as the supply passes 0.9 V."""
+    time = np.arange(0, 5.3e-6, 0.25e-9)
+    vdd = np.interp(time, [0, 2e-6, 2.1e-6, 3.1e-6, 3.2e-6, 6e-6], [VDD, VDD, 0.7, 0.7, VDD, VDD])
+    back = 3.1e-6 + (0.9 - 0.7) / (VDD - 0.7) * 100e-9
+    porb = np.minimum(step(time, 0.2e-6, 0.0, VDD) - step(time, 2.0e-6, 0.0, VDD)
+                      + step(time, 3.4e-6, 0.0, VDD), vdd)
+    ready = np.minimum(step(time, 0.2e-6 + 59 * PERIOD, 0.0, VDD) + step(time, back + glitch, 0.0, -VDD)
+                       + step(time, 3.4e-6 + 59 * PERIOD, 0.0, VDD), vdd)
+    ready = np.where((time > 2.0e-6) & (time < back), np.minimum(vdd, ready + vdd), ready)
+    return time, vdd, np.clip(porb, 0.0, None), np.clip(ready, 0.0, None)
+
+
+def test_ready_held_through_a_dip_may_show_briefly():
+    time, vdd, porb, ready = returning_supply(3e-9)
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
+
+
+def test_ready_held_past_the_grace_after_a_dip_is_invalid():
+    time, vdd, porb, ready = returning_supply(6 * PERIOD)
     assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
 
 
@@ -157,7 +185,7 @@ def circuit_columns(ready_cycles=59, rail=None):
     int1p = 0.9 + swing / 2
     if rail is not None:
         int1p = np.where((time > ready_at + 10 * PERIOD) & (time < ready_at + 12 * PERIOD), rail, int1p)
-    return {"time": time, "clk": clk, "vdd": vdd, "porb": porb, "ready": ready,
+    return {"time": time, "clk": clk, "vdd": vdd, "en": vdd, "porb": porb, "ready": ready,
             "int1p": int1p, "int1n": 0.9 - swing / 2,
             "int2p": 0.9 + swing / 2, "int2n": 0.9 - swing / 2}
 
@@ -191,9 +219,9 @@ def test_missing_table_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):
-    (tmp_path / "por_logic.txt").write_text("time clock\n0 0\nnot numbers\n")
+    (tmp_path / "por_dips.txt").write_text("time clock\n0 0\nnot numbers\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert por.main(["logic"]) == 1
+    assert por.main(["dips"]) == 1
 
 
 def test_table_lacking_a_case_fails(tmp_path, monkeypatch):
