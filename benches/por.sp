@@ -5,7 +5,7 @@ vvcm vcm_src 0 {vcm}
 rcm vcm_src vcm 50
 
 * trip levels, from a crawl of 2 mV/us from 1.5 V up to the supply and back to 1.45 V
-* A ramp 10 times faster reads each trip about 10 mV further out, because the comparator's
+* A ramp 10 times faster reads each trip 5 to 10 mV further out, because the comparator's
 * output node charges from the small current difference near its threshold.
 vvdd_trip vdd_trip 0 pwl(0 0 10u 1.5 {10u + (vdd - 1.5) * 0.5m} {vdd} {20u + (vdd - 1.5) * 0.5m} {vdd}
 + {20u + (vdd - 1.5) * 0.5m + (vdd - 1.45) * 0.5m} 1.45)

@@ -35,7 +35,7 @@ cready ready 0 20f
 .control
 set num_threads=1
 save v(clk) v(vdd) v(en) v(xdut.porb) v(ready) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
-tran 100p 5.6u 0 1n
+tran 100p 6.2u 0 1n
 let clk = v(clk)
 let vdd = v(vdd)
 let en = v(en)

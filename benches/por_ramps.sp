@@ -41,7 +41,7 @@ set num_threads=1
 save v(clk)
 + v(vdd_ramp) v(en_ramp) v(porb_ramp) v(ready_ramp)
 + v(vdd_short) v(en_short) v(porb_short) v(ready_short)
-tran 100p 3u 0 1n
+tran 100p 3.6u 0 1n
 let clock = v(clk)
 let vdd_ramp = v(vdd_ramp)
 let en_ramp = v(en_ramp)
