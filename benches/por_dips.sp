@@ -25,11 +25,12 @@ vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk clk_src clk 50
 
 * wake-up, then 1 us dips to 0.7, 0.3 and 0 V with 100 ns edges, each once READY is back
+* At slow PORB returns up to 0.5 us after the supply, so the dips are 3.5 us apart.
 * EN follows the supply, as from a driver on the same rail.
 vvdd_dips vdd_dips 0 pwl(0 {vdd} 2u {vdd} 2.1u 0.7 3.1u 0.7 3.2u {vdd}
-+ 5u {vdd} 5.1u 0.3 6.1u 0.3 6.2u {vdd} 8u {vdd} 8.1u 0 9.1u 0 9.2u {vdd})
++ 5.5u {vdd} 5.6u 0.3 6.6u 0.3 6.7u {vdd} 9u {vdd} 9.1u 0 10.1u 0 10.2u {vdd})
 ven_dips en_dips 0 pwl(0 0 100n 0 100.2n {vdd} 2u {vdd} 2.1u 0.7 3.1u 0.7 3.2u {vdd}
-+ 5u {vdd} 5.1u 0.3 6.1u 0.3 6.2u {vdd} 8u {vdd} 8.1u 0 9.1u 0 9.2u {vdd})
++ 5.5u {vdd} 5.6u 0.3 6.6u 0.3 6.7u {vdd} 9u {vdd} 9.1u 0 10.1u 0 10.2u {vdd})
 xdips vdd_dips 0 vcm clk en_dips porb_dips ready_dips wakeup
 
 .option klu method=gear
@@ -38,7 +39,7 @@ xdips vdd_dips 0 vcm clk en_dips porb_dips ready_dips wakeup
 set num_threads=1
 save v(clk)
 + v(vdd_dips) v(en_dips) v(porb_dips) v(ready_dips)
-tran 100p 11.2u 0 1n
+tran 100p 12.3u 0 1n
 let clock = v(clk)
 let vdd_dips = v(vdd_dips)
 let en_dips = v(en_dips)
