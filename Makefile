@@ -47,7 +47,7 @@ sim: build/nyadel_seq.spice layout
 # Long runs outside CI: a coherent sine on the whole circuit, and the blocks at crossed corners
 SINE_CORNERS ?= tt slow
 CROSSINGS ?= ss_hot ff_cold tt_res_high tt_res_low
-CROSSING_BENCHES ?= bias loop1 loop2 assist comparator porramp wake
+CROSSING_BENCHES ?= bias loop1 loop2 assist comparator por por_ramps wake
 
 sine: build/nyadel_seq.spice layout
 	@mkdir -p build/sine
