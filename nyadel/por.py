@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from nyadel import wake
+from nyadel import loop, wake
 from nyadel.waveform import MeasurementError, crossings, read_table, value_at
 
 GRACE_CYCLES = 4
@@ -111,7 +111,7 @@ def clock_period(time, clock, level):
 def early_range(columns, start, period):
     """Lowest and highest integrator output over the wake's early window after start."""
     time = columns["time"]
-    stop = start + wake.EARLY_CYCLES * period
+    stop = start + loop.EARLY_CYCLES * period
     if time[-1] < stop:
         raise MeasurementError("the run ends inside the early window after READY")
     inside = (time >= start) & (time <= stop)
