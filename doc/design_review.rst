@@ -38,3 +38,62 @@ A case whose test is not built yet says so, and its key stands in ``signoff/pend
      - Serious
      - ``wake`` gives no ``swing_ratio`` when an output leaves 0.3 V to 1.4 V, and it prints ``swing_to_ideal``, each integrator's late-window peak over the ideal loop's peak for the same input. The project's row ``integrator_activity`` holds that above 0.4. The agreement bench must still compare each integrator's swing with the model's and give no figure beyond 20%.
      - ``tests/test_wake.py``, and the planted fault ``int2_reset_on_enable`` (int2's reset tied to EN), which gives 0.024 at typical while every locked row still passes. The agreement part waits for the model (``agreement_swing``).
+
+Review of the first cut and of its fixes
+----------------------------------------
+
+The landed first cut was reviewed again by three reviewers with short simulations of their own, and their fixes
+once more. The findings are numbered as in that review (R5 to R14). Figures without a run named come from
+``signoff sim signoff/nyadel.toml BENCH --corner C`` on the commit that closes them, with the first integrator
+extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5. R1's series gate sat at the signal level, so at slow its resistance moved from 64 to 291 Ohm with the input. A whole-circuit sine at -6 dBFS read 58.9 dB and -59.2 dBc of third harmonic at slow.
+     - Serious
+     - The gate sits on the virtual-ground side of R1. Each DAC1 branch carries the same gate, always on while converting, and R1 is longer than RDAC1 by the DAC1 switch's mean resistance.
+     - ``make sine``, recorded in ``doc/long_runs.rst``: 69.9 dB and -79.7 dBc at -6 dBFS, 62.1 dB and -69.7 dBc at -12 dBFS at slow. The remaining loss follows the integrators' time constants (RC corner and op-amp 1's bandwidth), and the -80 dBc goal at -12 dBFS stays open as ``sine_hd3_slow``.
+   * - R6. The power-on reset had no supply threshold, so on a 20 us ramp at fast READY rose at 1.01 V with the op-amps unbiased.
+     - Serious
+     - ``nyadel_por`` has a level detector, a poly string of VDD against VCM into a comparator with about 15 mV of hysteresis, enabled with EN, ahead of the old RC delay, which stays as a crude detector for power-up with EN low.
+     - ``por`` prints the trips (rising 1.685, 1.688 and 1.680 V at tt, slow and fast) and counts invalid cases on 20 us and 100 us ramps and a ramp that stops at 1.55 V. Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_ramps``.
+   * - R7. The power-on reset did not re-arm: after 1 us dips to 0.7, 0.3 and 0 V READY came back high without a reset.
+     - Serious
+     - The level detector resets the sequencer whenever VDD falls below its falling trip.
+     - ``por_dips`` runs the logic, clock gates and bias through all three dips, ``por_dip`` the whole circuit through the 0.7 V dip, each with an invalid count held at zero (rows ``por_dip_logic`` and ``por_dip``). The mean and swing over 256 clocks after a dip are not checked in CI (``por_dip_bitstream``).
+   * - R8. ``loop1``, ``loop2`` and ``noise`` biased their cell from an ideal 10 uA, while the bias block gives 6.58 uA at slow and 14.6 uA at fast.
+     - Serious
+     - Every block bench instantiates ``nyadel_bias`` as the top level loads it and prints the current it got.
+     - ``loop1``, ``loop2``, ``noise``, ``assist`` and ``linearity`` print ``bias_ua``. Only the drawn cell's own configuration biases int1 alone, at the bias block's current for each corner, because a configuration of drawn cells holds no undrawn one.
+   * - R9. The integrators' common mode sat at a rail while RST was high and the bias started, and came back only about 80 ns before RST fell at slow.
+     - Serious
+     - Op-amp 1's first-stage load gate is charged from three times the current (R12).
+     - ``wake`` prints each integrator's worst common-mode error over the last 10 clocks before RST falls and the first 10 after (rows ``int1_cm_before_release``, ``int1_cm_after_release``, ``int2_cm_before_release``, ``int2_cm_after_release``).
+   * - R10. A trip window of 1.45 to 1.65 V cannot be met without a reference.
+     - Serious
+     - The detector takes its accuracy from VCM. The macro's own minimum working supply was measured first (1.65, 1.68 and at most 1.50 V at tt, slow and fast) and the trips are placed above it and at least one hysteresis step below 1.71 V.
+     - Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_trip_step``. At slow the window is about 7 mV on each side, and no mismatch run of the detector exists yet (``por_trip_mismatch``).
+   * - R11. "READY high while VDD is below 1.71 V" fails every legal design.
+     - Serious
+     - READY is counted against validity: it must fall within 4 clocks of PORB falling, stay low for at least 42 clocks after PORB rises, and the wake figures must hold once it rises. Dips have 100 ns edges.
+     - ``nyadel.por`` and its tests, used by ``por``, ``por_ramps``, ``por_dips`` and ``por_dip``.
+   * - R12. Holding op-amp 1's second stage gains nothing, because its first-stage load gate (about 3 pF) charges from 3.3 uA at slow.
+     - Serious
+     - The load gate's feed is three times larger (XMNF six units against two, its diode three units).
+     - ``wake`` prints the load gate's worst clock over the last 10 before RST falls against its converting value (row ``opamp1_load_gate_at_release``, at most 5 mV). Op-amp 1's supply current itself cannot be probed in the extracted netlist (``opamp1_current_at_release``, open as a tool item).
+   * - R13. A linearity row on the moved input path cannot fail, and the input path's gain was 0.83% off the DAC path's at slow.
+     - Moderate
+     - The paths match by construction (R5). ``linearity`` prints the input path's gain against the DAC path's and its curve for the model, with no row.
+     - ``linearity``: gain within 0.08% of the DAC path's at tt, slow and fast, bow -95 dBc of third harmonic at slow.
+   * - R14. The assistant's step could not reach 0.9 of DAC1's at slow, and a magnitude ratio passes a swapped sign.
+     - Moderate
+     - The assistant's sources are 25 uA instead of 15 uA, its degeneration and mirrors were set on the drawn cell, and the ratio is signed.
+     - ``assist`` (rows ``assist_step``, 0.9 to 1.1, and ``assist_residual``, at most 0.25): 1.01, 1.05 and 0.95, and 0.22, 0.20 and 0.20, at tt, slow and fast, on the drawn cell. ``tests/test_assist.py`` reads a swapped assistant as -1.
+
+The minor findings: the assistant's step at every corner is now a row (R14); ``wake`` puts EN a quarter period after a clock edge; ``powerdown`` drops EN only after READY and checks it (row ``powerdown_from_conversion``); ``active_mw`` adds each source's power by its magnitude; the swing ratio floors each window's peak at the ideal loop's swing near the measured input, so it read 1.000 in runs that differed in the solver or the enable time, and 10.1 for a whole-circuit run preloaded near a rail (``preload``, row ``swing_preload``); the README states READY's timing against CLK; and the second wake is a bench of its own (``wake2``).

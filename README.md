@@ -7,6 +7,7 @@ Between bursts it powers down, and it is converting again within 2 us of EN risi
 
 The loop filter is an active-RC CIFF chain with NRZ resistive feedback DACs, passive feedforward summing at the quantizer and a direct DAC path (DAC2) that restores the loop for half a clock of excess delay.
 The first integrator carries an assistant OTA with Gm = 1/R1, fed by a replica of the feedback DAC, which supplies the DAC current steps so that the op-amp only handles the residue.
+R1's series gate sits on the virtual-ground side of R1, where it always sees VCM, and each DAC1 branch carries an identical gate, so the input and DAC paths into the virtual ground match.
 Full scale is ±0.5 V differential around 0.9 V, set by VREFP and VREFN.
 
 ```
@@ -45,12 +46,28 @@ In the ideal loop the integrator outputs stay within about ±0.6 V differential 
 Both integrators invert, so int1 enters the summing node crossed.
 The quantizer only sees the sign of the summing node, so only the ratios of the three conductances matter.
 
+## The assistant
+
+A DAC1 edge steps the current into the first integrator's virtual ground by about 23 uA a side.
+Without help, op-amp 1 has to supply that step at its output within a nanosecond, and its virtual ground moves until it does.
+The assistant OTA sees the same edge through a replica DAC and puts the step straight into the integrator's outputs, so the op-amp handles only what is left.
+The `assist` bench steps DAC1 on the drawn first integrator and then brings the same current step in through R1, which the assistant does not see.
+At slow the op-amp's charge in the first 2 ns falls to 0.20 of the unassisted one, and the virtual ground's peak in that time from 46 mV to 22 mV.
+
+![Virtual ground and op-amp 1 current after a DAC1 edge, with and without the assistant](doc/assist_vg.png)
+
+The plot is made by `make figures` (`tools/plot_assist.py` on one `assist` run at slow).
+Later in the half clock both cases drift together, because the op-amp also feeds the next stage's load as the output ramps.
+
 ## Wake-up
 
 While EN is low the bias is off, the clock is gated, every DAC and input switch is open, and the integrators are held in reset.
 When EN rises the bias starts at once, the sequencer synchronises EN with two flops, holds RST for 40 clocks and raises READY 16 clocks after RST falls.
 READY therefore comes 59 clock edges (1.476 us at 40 MHz) after EN.
-A power-on reset holds the sequencer in reset while the supply ramps, because its flops would otherwise come up with a random count.
+A power-on reset holds the sequencer in reset while the supply is low, because its flops would otherwise keep or invent a count.
+While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.685 V rising, with 15 mV of hysteresis, above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 0.75 uA.
+A reference-free RC detector covers power-up while EN is low.
+A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
 The sequencer's clock stops once READY is high.
 
 ## Blocks
@@ -59,11 +76,11 @@ The sequencer's clock stops once READY is high.
 |---|---|---|
 | `nyadel` | `ip/nyadel.spice` | Top level: wiring, kit clock gate, wire loads |
 | `nyadel_bias` | `ip/nyadel_bias.spice` | Beta multiplier on poly, start-up, power-down, two 10 uA outputs |
-| `nyadel_int1` | `ip/nyadel_int1.spice`, `ip/opamp1.spice`, `ip/assist_ota.spice` | First integrator with op-amp 1, assistant OTA, R1, DAC1, C1 |
+| `nyadel_int1` | `ip/nyadel_int1.spice`, `ip/opamp1.spice`, `ip/assist_ota.spice`, drawn by `layout/nyadel_int1.py` | First integrator with op-amp 1, assistant OTA, R1, DAC1, C1 |
 | `nyadel_int2` | `ip/nyadel_int2.spice`, `ip/opamp2.spice` | Second integrator |
 | `nyadel_sum` | `ip/nyadel_sum.spice` | Feedforward resistors and DAC2 |
 | `nyadel_quant` | `ip/nyadel_quant.spice` | StrongARM comparator, SR latch, retiming flop, drivers |
-| `nyadel_por` | `ip/nyadel_por.spice` | Power-on reset for the sequencer |
+| `nyadel_por` | `ip/nyadel_por.spice` | Power-on reset for the sequencer: supply-level detector against VCM and an RC detector |
 | `nyadel_seq` | `rtl/nyadel_seq.sv` | Wake-up sequencer, synthesised into kit cells at build time |
 
 ## Ports
@@ -72,11 +89,11 @@ The sequencer's clock stops once READY is high.
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | analog in | 0.9 V common mode, ±0.25 V per side at full scale |
-| VREFP, VREFN, VCM | reference in | 1.15 V, 0.65 V and 0.9 V |
+| VREFP, VREFN, VCM | reference in | 1.15 V, 0.65 V and 0.9 V; VCM also sets the power-on reset's trip |
 | CLK | in | 40 MHz, full swing |
 | EN | in | high to convert, low to power down, asynchronous |
 | DOUT | out | bitstream, 1 for a positive input, changes after CLK falls |
-| READY | out | high once the bitstream is valid |
+| READY | out | high once the bitstream is valid; rises 0.7 to 1.2 ns after the 59th rising CLK edge after EN, and falls when EN falls or within 4 clocks of the supply falling below the reset's trip |
 
 ## Results
 
@@ -109,15 +126,20 @@ The mean error is only measured at +0.25 FS, and the noise figure is an estimate
 
 ## Using it
 
-The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Yosys and the SKY130 PDK under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Yosys, Magic, the SKY130 PDK under `$PDK_ROOT` and the Python packages numpy, pytest and gdstk.
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 Items not met yet are listed in `signoff/pending`, and while any stands there no release is cut.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the sequencer into `build/` and writes the gm/ID and comparator delay tables |
+| `make` | Synthesises the sequencer into `build/`, writes the gm/ID and comparator delay tables and draws the first integrator (`build/layout/nyadel_int1.gds`) |
 | `make sim` | Runs the whole circuit at typical (the `wake` bench) and prints its figures |
-| `make test` | Runs the project's tests and `signoff run` on each configuration in `signoff/` |
+| `make test` | Runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator) |
+| `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
+| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (about 1.5 CPU hours a case) |
+| `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
 
 `signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`.
-The design is explained in `doc/`, with the review of the plan in `doc/design_review.rst` and the failures met along the way in `doc/design_notes.rst`.
+The design is explained in `doc/`, with the review of the plan in `doc/design_review.rst`, the failures met along the way in `doc/design_notes.rst` and the long runs in `doc/long_runs.rst`.
+
+![Drawn first integrator](doc/nyadel_int1_layout.png)
