@@ -1,11 +1,9 @@
 """The assistant OTA's share of a DAC1 step, against the same current step brought in through R1."""
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from nyadel.waveform import MeasurementError, crossings, read_table, window_mean
+from nyadel.waveform import MeasurementError, crossings, report, window_mean
 
 COLUMNS = ("time", "opamp", "net", "vg", "d", "input", "input_current", "bias")
 BASELINE = (-8e-9, -1e-9)
@@ -76,15 +74,7 @@ def measure(columns):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_table(folder / "assist.txt", COLUMNS))
-    except MeasurementError as error:
-        print(f"assist: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("assist", "assist.txt", COLUMNS, measure)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Gain and bow of the first integrator's input path, against its DAC path, from a DC sweep."""
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from nyadel.waveform import MeasurementError, read_table
+from nyadel.waveform import MeasurementError, report
 
 COLUMNS = ("input", "high", "low", "scale")
 SINE_DBFS = -6.0
@@ -45,15 +43,7 @@ def measure(columns):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_table(folder / "linearity.txt", COLUMNS))
-    except MeasurementError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("linearity", "linearity.txt", COLUMNS, measure)
 
 
 if __name__ == "__main__":

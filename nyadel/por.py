@@ -1,12 +1,10 @@
 """Figures of the power-on reset benches: trip levels and whether READY is ever wrong."""
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from nyadel import loop, wake
-from nyadel.waveform import MeasurementError, crossings, read_table, value_at
+from nyadel.waveform import MeasurementError, crossings, report, value_at
 
 GRACE_CYCLES = 4
 RESET_CYCLES = 42
@@ -183,18 +181,7 @@ def main(arguments):
         print(f"usage: python3 -m nyadel.por {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     name, measure, needed = BENCHES[arguments[0]]
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = measure(read_table(folder / name, needed))
-    except MeasurementError as error:
-        print(f"por: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        if np.isfinite(value):
-            print(f"{key} = {value:.6g}")
-        else:
-            print(f"por: no finite {key}", file=sys.stderr)
-    return 0
+    return report("por", name, needed, measure)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """In-band SNDR and harmonics of a coherent sine from the bitstream after READY."""
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from nyadel.waveform import MeasurementError, crossings, read_table, value_at
+from nyadel.waveform import MeasurementError, crossings, report, value_at
 
 CLOCK_HZ = 40e6
 BAND_HZ = 200e3
@@ -73,15 +71,7 @@ def analyse(bits, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, harmonics=(2, 3)):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(bits_after_ready(read_table(folder / "sine.txt", COLUMNS)))
-    except MeasurementError as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("spectrum", "sine.txt", COLUMNS, lambda columns: analyse(bits_after_ready(columns)))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Figures of a whole-circuit wake-up run: ready time, common mode, sinc2 mean, swing, power, DAC edges."""
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from nyadel import loop
-from nyadel.waveform import (MeasurementError, crossings, read_table, value_at, window_mean,
+from nyadel.waveform import (MeasurementError, crossings, report, value_at, window_mean,
                              window_peak)
 
 CYCLES = 256
@@ -275,16 +273,7 @@ def main(arguments=None):
     parser.add_argument("--table", default="wake.txt")
     parser.add_argument("--wakes", type=int, default=1)
     options = parser.parse_args(arguments)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        columns = read_table(folder / options.table, COLUMNS)
-        figures = measure(columns, options.wakes)
-    except MeasurementError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("wake", options.table, COLUMNS, lambda columns: measure(columns, options.wakes))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """Reading ngspice wrdata tables and finding edges in them."""
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -59,3 +61,19 @@ def window_mean(time, value, start, stop):
     if np.count_nonzero(inside) < 2:
         raise MeasurementError(f"no samples between {start:.4g} s and {stop:.4g} s")
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def report(bench, table, needed, measure):
+    """Measures a bench's table in its run folder and prints each figure; 1 if it can't."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = measure(read_table(folder / table, needed))
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{bench}: no finite {name}", file=sys.stderr)
+    return 0

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nyadel import assist
-from nyadel.waveform import MeasurementError
+from nyadel.waveform import MeasurementError, read_table
 
 DAC_EDGE = 300e-9
 INPUT_EDGE = 400e-9
@@ -79,12 +79,12 @@ def test_missing_reference_step_fails():
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasurementError):
-        assist.read_table(tmp_path / "assist.txt", assist.COLUMNS)
+        read_table(tmp_path / "assist.txt", assist.COLUMNS)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time opamp net\n0 1 x\n1 2 3\n")
     with pytest.raises(MeasurementError):
-        assist.read_table(garbled, assist.COLUMNS)
+        read_table(garbled, assist.COLUMNS)
     short = tmp_path / "short.txt"
     short.write_text("time opamp net\n0 1 2\n1 2 3\n")
     with pytest.raises(MeasurementError):
-        assist.read_table(short, assist.COLUMNS)
+        read_table(short, assist.COLUMNS)

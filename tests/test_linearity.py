@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nyadel import linearity
-from nyadel.waveform import MeasurementError
+from nyadel.waveform import MeasurementError, read_table
 
 FULLSCALE = 0.5
 R_DAC = 20e3
@@ -55,8 +55,8 @@ def test_short_sweep_and_missing_step_fail():
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasurementError):
-        linearity.read_table(tmp_path / "linearity.txt", linearity.COLUMNS)
+        read_table(tmp_path / "linearity.txt", linearity.COLUMNS)
     garbled = tmp_path / "linearity.txt"
     garbled.write_text("input high low scale\n0 1 2\n1 2 3 4\n")
     with pytest.raises(MeasurementError):
-        linearity.read_table(garbled, linearity.COLUMNS)
+        read_table(garbled, linearity.COLUMNS)
