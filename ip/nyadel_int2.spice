@@ -23,18 +23,21 @@ XC2P XP OUTP sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 XC2N XN OUTN sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
 
 * reset switches
-XSRSTPN XP RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRSTPP XP RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSRSTNN XN RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSRSTNP XN RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The PMOS has about the NMOS's channel area, so the charges they release at the edge nearly
+* cancel. With the PMOS at 8 um the release spiked the output common mode by 28 mV at fast.
+XSRSTPN XP RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSRSTPP XP RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRSTNN XN RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSRSTNP XN RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * virtual grounds to VCM in reset
 * With X shorted to OUT alone, a high output common mode cuts off the PMOS input pair, the
 * first-stage loads pull FN and FP low and the outputs stay at VDD. We hold X at VCM to avoid it.
-XSCMPN XP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSCMPP XP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSCMNN XN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSCMNP XN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* same sizes as the reset switches, for the same reason
+XSCMPN XP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCMPP XP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCMNN XN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCMNP XN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads (estimate)
 CWXP XP VSS 15f
