@@ -127,6 +127,95 @@ Sine amplitude of the long-run deck
    "-6 dBFS" run was at -12 dBFS. A full-scale sine is half the reference difference a side, and the deck now uses
    that.
 
+Power-on reset without a supply level
+   The first reset was an RC delay behind a Schmitt trigger whose threshold is a fraction of VDD, so it released at
+   0.87 V on a slow ramp at fast and did not re-arm after a dip, because its capacitor stayed charged. A poly
+   string of VDD against VCM now feeds a small comparator with about 15 mV of hysteresis while EN is high, and holds
+   the sequencer in reset below its trip whatever the capacitor holds. The RC detector stays for power-up with EN
+   low, before VCM is there.
+
+Narrow trip window at slow
+   The whole circuit stops converting below 1.68 V at slow, because int2's output runs to VDD once RST falls
+   (1.65 V at tt, at most 1.50 V at fast). The detector's rising trip sits at 1.688 V there, about 7 mV above that
+   and 7 mV under 1.71 V less one hysteresis step. The trip was set to the middle of the window. Widening the
+   window needs more headroom in int2.
+
+Reset released late after EN at slow
+   The first detector's divider charged from 0 V through 0.9 MOhm with 13 mV of overdrive, which delayed PORB by
+   several hundred nanoseconds after EN. The enable switch moved to the bottom of the string, and the comparator's
+   output is held high while disabled, so a disabled detector starts by reading a good supply.
+
+READY back after a dip, and a PORB glitch as the supply returned
+   The comparator's output falls only to its tail node, about 0.4 V, and standard-threshold PMOS logic is dead near
+   0.7 V. A low-threshold pull-up in the level inverter and a weak pull-up in the output NOR fixed both.
+
+Behavioural enable source in the logic benches
+   A behavioural source for EN slowed the POR logic benches about 50 times. They use plain PWL sources.
+
+Output common mode of op-amp 2 through the reset release
+   Op-amp 2's output common mode sat 29 mV high at tt and 60 mV at slow, and int2's common mode read up to 90 mV in
+   the ten clocks after RST fell. The common-mode pair's sense side drained to VSS and its VCM side into the first
+   stage, so at L = 0.5 it balanced only with the sense gate 29 mV above VCM. The loads' reference PMOS also had
+   1.0 V across it while the tails had 0.2 V at slow and 0.74 V at fast, so the loads' share of the tail moved with
+   corner. The step at the release was the same offset: in reset the switches held the outputs near VCM against
+   the loop, which wound up. The sense drain now has a diode at the second stage's current density, the pair runs
+   at the input pair's density, and the loads' reference feeds its diode through a replica of the input pair with
+   its gate at VCM, so every tail works at the same drain voltage. The common-mode tail went from 15 to 20 uA. The
+   offset is now under 1 mV at every corner, and the worst error around the release 13.5 mV. Smaller reset
+   switches of about equal NMOS and PMOS channel area removed a 28 mV spike at fast. A pair at L = 1 with a
+   diode on its sense drain, as in op-amp 1, gave -22 to +43 mV over the corners, and a larger common-mode tail
+   with the load ratio re-centred did no better.
+
+Swing ratio moved with the enable time and the solver
+   The peaks of a settled loop depend on where its pattern falls in the two windows, so the raw ratio of int2 read
+   1.01, 0.81 and 0.78 in runs that differed only in the solver or the enable time. Each window's peak is now floored
+   at the largest swing that the ideal loop reaches near the measured input, with the circuit's own time constants
+   and loop delay. Settled runs read 1.000, and a run whose integrators sit at a rail at READY reads 10.1.
+
+Whole-circuit runs over 5 CPU minutes
+   The default solver took 284 to 301 s for ``wake`` at tt. ``bypass=1`` takes a third off, and its waveforms
+   overlay the default's until the bits part by chaos. The drawn first integrator costs about 10 to 30% more time,
+   because its netlist holds each unit as its own device with 820 coupling capacitors. ``wake`` now takes about
+   250 s at tt and slow under load, and ``wake2``, the longest deck, 315 s with a 1 ns step limit and 269 s with
+   2 ns, which it now uses.
+
+Late D edge with trtol and bypass
+   In one ``wake2`` run a falling D edge came 14.4 ns after the clock, with the summing node at -12 mV, so the
+   latch's new decision passed the retiming flop, as in the trapezoidal case below. The same deck without
+   ``trtol=10``, or without ``bypass=1``, gave no late edge. The whole-circuit decks keep both for their run time,
+   so ``dac_edge_spread_ps`` can still read such an edge; no row has failed from it so far.
+
+Extracted first integrator slowed the whole-circuit run
+   With two fingers a unit the extracted cell had 216 transistors, and a whole-circuit run took a fifth longer than
+   with one finger a unit. Each unit is now one wide finger where it fits (160 transistors, 74 of them in the kit
+   cells).
+
+Virtual grounds coupled through the routing
+   With tracks in alphabetical order, XP and XN ran side by side with 83 fF between them, which counts twice for a
+   differential signal. The tracks now follow a fixed order with a supply between the two halves and an empty
+   track between the halves of a pair, which leaves 8.5 fF. The loop's unity-gain frequency at tt is 45 MHz
+   extracted against 57 MHz on the schematic.
+
+C1 grows with its wiring
+   About 78 fF of drawn wiring joins each virtual ground to its own output, in parallel with C1, which raised it
+   by 6.5%. The C1 units are now 11.93 um instead of 12.33 um, so the units and the wiring together give 1.25 pF.
+
+Assistant late on the drawn cell
+   On the drawn first integrator the assistant's residual charge after a DAC1 edge rose from 0.09 to 0.23 of the
+   unassisted one at slow and 0.26 at tt, over the limit of 0.25. Removing the parasitic capacitance of the
+   assistant's own nodes from the extracted netlist brought it to 0.17, that of the replica DAC nodes to 0.22. A
+   larger divider capacitor (10.5 um against 8.93 um) gave 0.22 at slow. Mirrors at L = 0.35 instead of 0.5 gave
+   0.20 to 0.22 at every corner, and the degeneration was trimmed to 22 kOhm to centre the step at 1.01 of DAC1's.
+
+R1 and RDAC1 units of two lengths in one array
+   The kit's generator draws one length per array, so the RDAC1 strips are swapped into the R1 array after
+   generation and keep its pitch, guard ring and end dummies.
+
+Op-amp 1's supply current in the extracted netlist
+   The extracted netlist renumbers op-amp 1's devices and holds no resistance, so no probe reads its supply current
+   there. The wake decks probe the load gate instead, by its extracted name ``xopamp_nb``, and a row holds it
+   within 5 mV of its converting value before the release.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
