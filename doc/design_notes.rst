@@ -220,5 +220,6 @@ Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
    limits its second stage; its input pair needs 0.64 V of source-gate voltage at ss, 1.71 V and -40 C against 0.60 V;
-   R1's series switch is 290 Ohm at 0.9 V at ss and -40 C, 1.5% of R1 against 1%; the assistant OTA draws 0.11 mW
-   against 0.07 mW and its current step is 8% below the DAC step; op-amp 2 has 45 to 54 dB of DC gain.
+   the assistant OTA's four 25 uA sources draw 0.18 mW at tt against 0.07 mW, the price of a step within 5% of
+   DAC1's at every corner; op-amp 2 has 45 to 54 dB of DC gain. R1's series gate, 580 Ohm at slow against 1% of R1,
+   no longer counts, because it sits at VCM and both paths carry one.
