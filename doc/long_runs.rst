@@ -73,3 +73,97 @@ ideal loop's own pattern harmonics within 2 to 8 dB of the goal at -12 dBFS. The
 Removing the mechanism needs the first integrator's RC product held near its design value at every corner (a
 trimmed or tracking C1) or an op-amp 1 fast enough that its virtual ground stays within a few millivolts, and
 the loop model will have to carry both. It stays open in ``signoff/pending`` as ``sine_hd3_slow``.
+
+Blocks at the crossed corners
+-----------------------------
+
+``make crossings`` runs each block's shortest bench, and the whole circuit for the summing network and the
+sequencer, at four corners that the specification's three do not cover (``long/nyadel_crossings.toml``): ss at
+1.71 V and 85 C with high passives (ss_hot), ff at 1.71 V and -40 C with low passives (ff_cold), and tt at 1.8 V
+and 27 C with high and with low passives. The run below was made on commit c57c323, with the first integrator
+extracted from its layout. Every project and specification row that the benches print was met, except
+``opamp1_current_at_release``, which no bench can measure on the extracted cell (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+     - tt, high passives
+     - tt, low passives
+   * - Bias current (uA)
+     - 9.23
+     - 9.89
+     - 8.16
+     - 12.73
+   * - int1 phase margin (deg) / unity gain (MHz)
+     - 86.1 / 36.9
+     - 87.0 / 53.7
+     - 88.1 / 35.7
+     - 84.9 / 59.0
+   * - int2 phase margin (deg) / unity gain (MHz)
+     - 92.0 / 45.3
+     - 90.5 / 73.3
+     - 92.9 / 44.1
+     - 90.1 / 79.6
+   * - Assistant step over DAC1's
+     - 1.078
+     - 0.967
+     - 1.025
+     - 0.993
+   * - Assistant residual charge over unassisted
+     - 0.189
+     - 0.178
+     - 0.245
+     - 0.183
+   * - Comparator offset (mV)
+     - -0.25
+     - 0.75
+     - 0.00
+     - 0.00
+   * - Reset rising trip (V)
+     - 1.684
+     - 1.686
+     - 1.685
+     - 1.685
+   * - ``por`` and ``por_ramps`` invalid cases
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Ready time (us)
+     - 1.470
+     - 1.470
+     - 1.470
+     - 1.470
+   * - Mean error at +0.25 FS (%FS)
+     - 0.13
+     - 0.29
+     - 0.15
+     - 0.13
+   * - Swing ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - int1 output range (V)
+     - 0.73 to 1.09
+     - 0.49 to 1.34
+     - 0.72 to 1.10
+     - 0.48 to 1.34
+   * - Worst CM error around the release, int1 / int2 (mV)
+     - 14.4 / 8.3
+     - 19.1 / 10.1
+     - 12.8 / 9.0
+     - 16.7 / 10.3
+   * - Active power (mW)
+     - 1.27
+     - 1.33
+     - 1.19
+     - 1.80
+
+Two figures have little margin. The assistant's residual charge at tt with high passives reads 0.245 against the
+limit of 0.25, because the high resistors slow the replica divider while the op-amp keeps its typical speed. With
+low passives int1 reaches 1.34 V, 60 mV inside the 1.4 V bound of the swing measurement, because the integrators'
+time constants are 11% short there. No case failed, so no row was added for the crossings.
