@@ -164,6 +164,6 @@ extracted from its layout. Every project and specification row that the benches 
      - 1.80
 
 Two figures have little margin. The assistant's residual charge at tt with high passives reads 0.245 against the
-limit of 0.25, because the high resistors slow the replica divider while the op-amp keeps its typical speed. With
+limit of 0.25, the closest of any corner, and its cause has not been separated yet. With
 low passives int1 reaches 1.34 V, 60 mV inside the 1.4 V bound of the swing measurement, because the integrators'
 time constants are 11% short there. No case failed, so no row was added for the crossings.
