@@ -216,6 +216,15 @@ Op-amp 1's supply current in the extracted netlist
    there. The wake decks probe the load gate instead, by its extracted name ``xopamp_nb``, and a row holds it
    within 5 mV of its converting value before the release.
 
+Op-amp 1's common mode still settling at the release on the drawn cell
+   On the extracted first integrator, int1's output common mode was 80 to 97 mV off in the last 10 clocks before
+   RST fell at slow, against 22 mV on the schematic. Its start-up waveform has the schematic's shape 80 ns later.
+   The bottleneck is the bias line IB1: the gates of int1's PMOS sources, about 2.3 pF, fall from VDD at the bias
+   block's 6.6 uA, which took 0.5 us at slow before the sources conducted. Three attempts on op-amp 1 itself did not
+   help: a load-gate feed of eight units with a diode of four gave 108 mV, ten with five 111 mV, and doubling the
+   common-mode sense bypass 95 mV. A 3.5 pF capacitor from an inverted copy of EN now kicks IB1 down by about 1 V
+   when EN rises, which gives 28 mV at slow, 14 mV at tt and 6 mV at fast.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load

@@ -73,7 +73,7 @@ extracted from its layout.
      - ``loop1``, ``loop2``, ``noise``, ``assist`` and ``linearity`` print ``bias_ua``. Only the drawn cell's own configuration biases int1 alone, at the bias block's current for each corner, because a configuration of drawn cells holds no undrawn one.
    * - R9. The integrators' common mode sat at a rail while RST was high and the bias started, and came back only about 80 ns before RST fell at slow.
      - Serious
-     - Op-amp 1's first-stage load gate is charged from three times the current (R12). Op-amp 2's common-mode loop lost a 29 to 60 mV offset, which had wound it up in reset and stepped int2's common mode at the release, and its load gates are shorter, so they charge sooner.
+     - Op-amp 1's first-stage load gate is charged from three times the current (R12), and the bias block kicks int1's bias line down by about 1 V when EN rises, because on the drawn cell that line's 2.3 pF was the slowest node. Op-amp 2's common-mode loop lost a 29 to 60 mV offset, which had wound it up in reset and stepped int2's common mode at the release, and its load gates are shorter, so they charge sooner.
      - ``wake`` prints each integrator's worst common-mode error over the last 10 clocks before RST falls and the first 10 after (rows ``int1_cm_before_release``, ``int1_cm_after_release``, ``int2_cm_before_release``, ``int2_cm_after_release``).
    * - R10. A trip window of 1.45 to 1.65 V cannot be met without a reference.
      - Serious
