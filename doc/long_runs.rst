@@ -45,6 +45,23 @@ these figures carry quantization noise and distortion but no thermal noise.
      - 66.0 dB
      - -80.8 dBc
      - -78.6 dBc
+   * - commit f4c7aff, first integrator extracted
+     - slow
+     - -6 dBFS
+     - 62.7 dB
+     - -63.8 dBc
+     - -75.3 dBc
+   * - commit f4c7aff, first integrator extracted
+     - slow
+     - -12 dBFS
+     - 60.4 dB
+     - -66.1 dBc
+     - -79.3 dBc
+
+On the extracted first integrator the second harmonic at slow rose by 17 dB, to -63.8 dBc at -6 dBFS, and it now
+sets the SNDR. That commit still had op-amp 2's 60 mV common-mode offset at slow (repaired later, see the design
+notes), and the drawn cell's two halves differ by a few femtofarads at X. Neither cause has been separated yet,
+and the run has not been repeated on the repaired op-amp 2. This is open as ``sine_hd2_extracted``.
 
 The third harmonic at slow misses the project's goal of -80 dBc at -12 dBFS by 10 dB, and meets it at -6 dBFS
 only within 0.3 dB. It is not a static nonlinearity of the input path. With the input gate on the virtual-ground
