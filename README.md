@@ -97,32 +97,40 @@ The sequencer's clock stops once READY is high.
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/nyadel.toml` by `.ci/run` in a clean clone on 2026-12-22, which ended `SIGNOFF OPEN` (every failing item is on the pending list).
-Each is from the schematic (transistors with estimated wire loads), since nothing is drawn yet.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit d5599cd on 2026-12-23, whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
+The first integrator is simulated from its drawn layout with extracted capacitance (marked extracted), and every other block from its schematic.
 Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Bitstream mean error at +0.25 FS | at most 2 %FS | 0.33 %FS | slow |
-| Mean error over 8 mismatch samples | at most 2 %FS | 0.88 %FS | tt |
-| Time from enable to ready | at most 2 us | 1.476 us | slow |
-| DAC1 edge spread against CLK, rms (budget, no row) | 5 ps | 4.5 ps | slow |
-| Integrator swing at ready over swing later | at most 1.05 | 0.97 | slow |
-| Active power | at most 3 mW | 1.30 mW | tt |
-| Power-down current | at most 2 uA | 0.85 uA | fast, 85 C |
-| Input-referred noise, 1 Hz to 200 kHz, 85 C (estimate from .noise) | at most 35 uV | 27.2 uV | slow |
-| First-integrator phase margin | at least 55 deg | 85.8 deg | fast |
-| First-integrator common-mode phase margin | at least 45 deg | 70.9 deg | slow |
-| Second-integrator phase margin | at least 55 deg | 84.8 deg | fast |
-| Second-integrator common-mode phase margin | at least 45 deg | 78.7 deg | slow |
-| Bias start-up | at most 1 us | 0.18 us | slow |
-| Comparator offset sigma, 30 samples (stretch) | at most 5 mV | 3.76 mV | tt |
-| Clocks from the end of a 1 us supply ramp to READY (project row) | at least 42 | 71 | fast |
-| Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.62 | slow |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Bitstream mean error at +0.25 FS | at most 2 %FS | 0.29 %FS | slow | extracted int1 |
+| Mean error over 8 mismatch samples | at most 2 %FS | 0.86 %FS | tt | extracted int1 |
+| Time from enable to ready | at most 2 us | 1.470 us | slow | extracted int1 |
+| Integrator swing at ready over swing later | at most 1.05 | 1.000 | every corner | extracted int1 |
+| Active power | at most 3 mW | 1.42 mW | tt | extracted int1 |
+| Power-down current | at most 2 uA | 0.88 uA | fast, 85 C | extracted int1 |
+| Input-referred noise, 1 Hz to 200 kHz, 85 C (estimate from .noise) | at most 35 uV | 27.9 uV | slow | extracted |
+| First-integrator phase margin | at least 55 deg | 83.9 deg | fast | extracted |
+| First-integrator common-mode phase margin | at least 45 deg | 75.3 deg | fast | extracted |
+| Second-integrator phase margin | at least 55 deg | 90.1 deg | fast | schematic |
+| Second-integrator common-mode phase margin | at least 45 deg | 78.9 deg | fast | schematic |
+| Bias start-up | at most 1 us | 0.32 us | slow | schematic |
+| Comparator offset sigma, 30 samples (stretch) | at most 5 mV | 3.76 mV | tt | schematic |
+| Assistant step over DAC1's (project row) | 0.9 to 1.1 | 0.951 to 1.046 | fast, slow | extracted |
+| Op-amp 1 charge after a DAC1 edge, assisted over unassisted (project row) | at most 0.25 | 0.218 | tt | extracted |
+| Worst common-mode error, 10 clocks before and after RST falls, int1 / int2 (project rows) | at most 50 mV | 32.6 / 11.7 mV | slow, fast | extracted int1 |
+| Op-amp 1 load gate before the release (project row) | at most 5 mV | 2.5 mV | slow | extracted |
+| Second wake after 300 ns off: ready time, mean error, swing (project rows) | 2 us, 2 %FS, 1.05 | 1.470 us, 0.30 %FS, 1.000 | slow | extracted int1 |
+| Swing ratio with both integrators preloaded at a rail (project row) | at least 1.05 | 10.7 | tt | extracted int1 |
+| Power-on reset rising trip against the minimum working supply (project rows) | 1.65, 1.68, 1.50 V | 1.685, 1.688, 1.680 V | tt, slow, fast | schematic |
+| Power-on reset trip plus one hysteresis step (project row) | at most 1.71 V | 1.703 V | slow | schematic |
+| Wrong READY on ramps and dips, and after a dip on the whole circuit (project rows) | 0 | 0 | every corner | schematic, extracted int1 |
+| Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.63 | slow | extracted int1 |
 
-The peak SNDR rows, the model's agreement with the transistors, the sequencer's logic bench and its OpenROAD flow are not built yet, and they stand in `signoff/pending` with every other open item.
-The swing row passes with little margin to spare: at typical it read between 0.89 and 1.17 in runs that differed only in the bench's enable time, the solver or the integration method, because the limit cycle of a DC input changes its envelope over hundreds of cycles.
+The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.4 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
+The peak SNDR rows, the model's agreement with the transistors, the sequencer's logic bench and its OpenROAD flow are not built yet. They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
 The mean error is only measured at +0.25 FS, and the noise figure is an estimate from `.noise`, because ngspice devices are silent in a transient.
+The coherent-sine runs and the crossed corners are outside CI and are recorded in `doc/long_runs.rst`.
 
 ## Using it
 
