@@ -225,6 +225,13 @@ Op-amp 1's common mode still settling at the release on the drawn cell
    common-mode sense bypass 95 mV. A 3.5 pF capacitor from an inverted copy of EN now kicks IB1 down by about 1 V
    when EN rises, which gives 28 mV at slow, 14 mV at tt and 6 mV at fast.
 
+Operating point of a whole-circuit deck with a PWL supply
+   A long-run copy of the second-wake deck, with the supply as a PWL source that dips after 1.9 us, failed its
+   operating point at slow: the matrix was singular at int1's clamp node CMN and switch control INON, gmin and
+   source stepping failed, and ngspice fell back to a transient operating point. Its sequencer then never released
+   RST, not even before the dip. The same deck with a DC supply converges directly. The deck was not kept, and the
+   cause in the circuit (a floating node while EN is low) is not found yet.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
