@@ -11,10 +11,14 @@ SETTLED = (6e-9, 10e-9)
 CHARGE = 2e-9
 
 
+def baseline(time, value, edge):
+    """The value's average just before the edge."""
+    return window_mean(time, value, edge + BASELINE[0], edge + BASELINE[1])
+
+
 def step(time, value, edge):
-    """Baseline before the edge and the value's settled change after it."""
-    baseline = window_mean(time, value, edge + BASELINE[0], edge + BASELINE[1])
-    return baseline, window_mean(time, value, edge + SETTLED[0], edge + SETTLED[1]) - baseline
+    """The value's settled change after the edge."""
+    return window_mean(time, value, edge + SETTLED[0], edge + SETTLED[1]) - baseline(time, value, edge)
 
 
 def charge(time, value, edge, baseline):
@@ -43,23 +47,21 @@ def measure(columns):
     input_edge = pulse_start(time, difference, rising=True)
 
     # the op-amp's part of each step, less what its load draws
-    _, assisted = step(time, columns["net"], dac_edge)
-    _, unassisted = step(time, columns["net"], input_edge)
-    _, current = step(time, columns["input_current"], input_edge)
+    assisted = step(time, columns["net"], dac_edge)
+    unassisted = step(time, columns["net"], input_edge)
+    current = step(time, columns["input_current"], input_edge)
     if abs(current) < 1e-6 or abs(unassisted) < 1e-6:
         raise MeasurementError("the reference step through R1 is missing")
     # A positive share relieves the op-amp; a swapped assistant doubles its step and reads -1.
     share = (unassisted - assisted) / (np.sign(unassisted) * abs(current))
 
-    base_dac, _ = step(time, columns["opamp"], dac_edge)
-    base_input, _ = step(time, columns["opamp"], input_edge)
-    charge_with = charge(time, columns["opamp"], dac_edge, base_dac)
-    charge_without = charge(time, columns["opamp"], input_edge, base_input)
+    opamp = columns["opamp"]
+    charge_with = charge(time, opamp, dac_edge, baseline(time, opamp, dac_edge))
+    charge_without = charge(time, opamp, input_edge, baseline(time, opamp, input_edge))
 
     def vg_peak(edge):
         inside = (time >= edge) & (time <= edge + CHARGE)
-        before = window_mean(time, columns["vg"], edge + BASELINE[0], edge + BASELINE[1])
-        return np.max(np.abs(columns["vg"][inside] - before))
+        return np.max(np.abs(columns["vg"][inside] - baseline(time, columns["vg"], edge)))
 
     return {
         "bias_ua": window_mean(time, columns["bias"], time[0], dac_edge + BASELINE[1]) * 1e6,

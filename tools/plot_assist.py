@@ -4,7 +4,6 @@
 Reads the table of one `assist` bench run and writes doc/assist_vg.png.
 """
 import argparse
-import pathlib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -35,8 +34,8 @@ def main():
     for label, edge in edges.items():
         inside = (time >= edge + SPAN[0]) & (time <= edge + SPAN[1])
         shifted = (time[inside] - edge) * 1e9
-        before = np.mean(columns["vg"][(time > edge - 8e-9) & (time < edge - 1e-9)])
-        opamp = np.mean(columns["opamp"][(time > edge - 8e-9) & (time < edge - 1e-9)])
+        before = assist.baseline(time, columns["vg"], edge)
+        opamp = assist.baseline(time, columns["opamp"], edge)
         axes[0].plot(shifted, (columns["vg"][inside] - before) * 1e3, label=label)
         axes[1].plot(shifted, np.abs(columns["opamp"][inside] - opamp) * 1e6, label=label)
     axes[0].set_ylabel("X differential (mV)")
