@@ -52,7 +52,7 @@ A DAC1 edge steps the current into the first integrator's virtual ground by abou
 Without help, op-amp 1 has to supply that step at its output within a nanosecond, and its virtual ground moves until it does.
 The assistant OTA sees the same edge through a replica DAC and puts the step straight into the integrator's outputs, so the op-amp handles only what is left.
 The `assist` bench steps DAC1 on the drawn first integrator and then brings the same current step in through R1, which the assistant does not see.
-At slow the op-amp's charge in the first 2 ns falls to 0.20 of the unassisted one, and the virtual ground's peak in that time from 46 mV to 22 mV.
+At slow the op-amp's charge in the first 2 ns falls to 0.20 of the unassisted one, and the virtual ground's peak in that time from 46 mV to 22 mV (the `assist` run at slow of the CI run in Results).
 
 ![Virtual ground and op-amp 1 current after a DAC1 edge, with and without the assistant](doc/assist_vg.png)
 
@@ -65,7 +65,7 @@ While EN is low the bias is off, the clock is gated, every DAC and input switch 
 When EN rises the bias starts at once, the sequencer synchronises EN with two flops, holds RST for 40 clocks and raises READY 16 clocks after RST falls.
 READY therefore comes 59 clock edges (1.476 us at 40 MHz) after EN.
 A power-on reset holds the sequencer in reset while the supply is low, because its flops would otherwise keep or invent a count.
-While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.685 V rising, with 15 mV of hysteresis, above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 0.75 uA.
+While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.685 V rising, with 15 mV of hysteresis (the `por` bench of the CI run in Results), above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 0.75 uA.
 A reference-free RC detector covers power-up while EN is low.
 A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
 The sequencer's clock stops once READY is high.
@@ -97,7 +97,7 @@ The sequencer's clock stops once READY is high.
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit d5599cd on 2026-12-23, whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
+The figures below come from one whole run of `.ci/run` in a clean clone of commit a30d76a on 2026-12-23 (22.5 minutes), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
 The first integrator is simulated from its drawn layout with extracted capacitance (marked extracted), and every other block from its schematic.
 Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
 
