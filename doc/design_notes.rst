@@ -230,7 +230,21 @@ Operating point of a whole-circuit deck with a PWL supply
    operating point at slow: the matrix was singular at int1's clamp node CMN and switch control INON, gmin and
    source stepping failed, and ngspice fell back to a transient operating point. Its sequencer then never released
    RST, not even before the dip. The same deck with a DC supply converges directly. The deck was not kept, and the
-   cause in the circuit (a floating node while EN is low) is not found yet.
+   cause in the circuit (a floating node while EN is low) is not found yet. The ``por_dip`` deck, which also has a
+   PWL supply and EN low at the start, converged directly at tt, slow and fast.
+
+Whole-circuit dip run through 256 clocks after READY
+   ``por_dip`` now runs on for 257 clocks after READY returns, and holds the mean, the swing ratio and the
+   integrators' range to the wake limits. Two first tries failed to give a figure. The first ended 0.25 us early at
+   tt, because the detector releases PORB 0.2 us after the supply is back (0.5 us at slow), not at once. The second
+   read the return as a second wake and failed at slow, because READY shows for 6 ns as the supply returns, while
+   the flops still hold their count, and the wake measurement wants one READY rise. READY there is judged by the
+   reset's own rule, which allows it within 4 clocks of the return, so the wake measurement now starts at EN's last
+   fall and counts READY only while the sequencer is released. The supply now starts to fall two clocks after the
+   first READY. The run is 11.2 us: 254 to 276 CPU s at tt, 237 s at fast and 310 to 366 s at slow with six to eight
+   runs on the machine, so at slow it is over the 5-minute budget of a whole-circuit run. After the return,
+   READY comes 1.76 us after EN at tt and 2.06 us at slow, because of the detector's delay after the supply returns.
+   The ready-time row applies to a wake from EN, so this is recorded and not held to a limit.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

@@ -66,7 +66,7 @@ extracted from its layout.
    * - R7. The power-on reset did not re-arm: after 1 us dips to 0.7, 0.3 and 0 V READY came back high without a reset.
      - Serious
      - The level detector resets the sequencer whenever VDD falls below its falling trip.
-     - ``por_dips`` runs the logic, clock gates and bias through all three dips, ``por_dip`` the whole circuit through the 0.7 V dip, each with an invalid count held at zero (rows ``por_dip_logic`` and ``por_dip``). The mean and swing over 256 clocks after a dip are not checked in CI (``por_dip_bitstream``).
+     - ``por_dips`` runs the logic, clock gates and bias through all three dips, ``por_dip`` the whole circuit through the 0.7 V dip and on for 256 clocks after READY returns, each with an invalid count held at zero (rows ``por_dip_logic`` and ``por_dip``). ``por_dip`` counts the case invalid where READY is wrong or where the mean, the swing ratio or an integrator's range after READY misses the wake limits.
    * - R8. ``loop1``, ``loop2`` and ``noise`` biased their cell from an ideal 10 uA, while the bias block gives 6.58 uA at slow and 14.6 uA at fast.
      - Serious
      - Every block bench instantiates ``nyadel_bias`` as the top level loads it and prints the current it got.

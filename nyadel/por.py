@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from nyadel import loop, wake
+from nyadel import wake
 from nyadel.waveform import MeasurementError, crossings, report, value_at
 
 GRACE_CYCLES = 4
@@ -16,7 +16,11 @@ LOGIC_SUPPLY = 0.9
 DETECTOR_CASES = ("trip", "slow", "mid", "short")
 RAMP_CASES = {"ramp": True, "short": False}
 DIP_CASES = {"dips": True}
-CIRCUIT_COLUMNS = ("time", "clk", "vdd", "en", "porb", "ready", "int1p", "int1n", "int2p", "int2n")
+CIRCUIT_COLUMNS = wake.COLUMNS + ("porb",)
+
+# The wake rows' limits of the specification, which the return from a dip must meet too
+MEAN_LIMIT_PCT = 2.0
+SWING_LIMIT = 1.05
 
 
 def logic_margin(vdd, signal):
@@ -106,17 +110,6 @@ def clock_period(time, clock, level):
     return float(np.median(np.diff(rises)))
 
 
-def early_range(columns, start, period):
-    """Lowest and highest integrator output over the wake's early window after start."""
-    time = columns["time"]
-    stop = start + loop.EARLY_CYCLES * period
-    if time[-1] < stop:
-        raise MeasurementError("the run ends inside the early window after READY")
-    inside = (time >= start) & (time <= stop)
-    outputs = [columns[name][inside] for name in ("int1p", "int1n", "int2p", "int2n")]
-    return float(min(map(np.min, outputs))), float(max(map(np.max, outputs)))
-
-
 def measure_detector(columns):
     time = columns["time"]
     rise_trip, fall_trip = trip_levels(time, columns["vdd_trip"], columns["porb_trip"])
@@ -143,20 +136,39 @@ def measure_logic(columns, cases):
 
 
 def measure_circuit(columns):
+    """READY through the dip, then the return from it held to the wake limits."""
     time, vdd = columns["time"], columns["vdd"]
     period = clock_period(time, columns["clk"], np.median(vdd) / 2)
     release = released(columns["en"], columns["porb"])
-    invalid = ready_invalid(time, vdd, release, columns["ready"], period, recovers=True)
-    if invalid:
-        print("por: READY is wrong around the dip", file=sys.stderr)
-        return {"invalid": 1}
+    wrong = []
+    if ready_invalid(time, vdd, release, columns["ready"], period, recovers=True):
+        wrong.append("READY is wrong around the dip")
 
-    ready_rises, _ = edges(time, vdd, columns["ready"])
-    low, high = early_range(columns, ready_rises[-1], period)
-    if low < wake.SWING_RANGE[0] or high > wake.SWING_RANGE[1]:
-        print("por: an integrator leaves its range after READY", file=sys.stderr)
-        invalid = True
-    return {"early_low_v": low, "early_high_v": high, "invalid": int(invalid)}
+    # EN follows the supply, so the return from the dip is a wake from EN's last fall. READY
+    # is judged above while the sequencer is held, so here it counts only once it is released.
+    falls = crossings(time, columns["en"], np.median(vdd) / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasurementError("EN never falls, so the supply never dips")
+    after = time >= falls[-1]
+    returned = {name: value[after] for name, value in columns.items()}
+    returned["ready"] = np.where(logic_margin(returned["vdd"], release[after]) > 0,
+                                 returned["ready"], 0.0)
+    figures = wake.measure(returned)
+    if not wake.SWING_RANGE[0] <= figures["output_low_v"] <= figures["output_high_v"] <= wake.SWING_RANGE[1]:
+        wrong.append("an integrator leaves its range in the 256 cycles after READY")
+    if figures["mean_error_pct"] > MEAN_LIMIT_PCT:
+        wrong.append(f"the mean misses by {figures['mean_error_pct']:.2f} %FS")
+    if "swing_ratio" not in figures:
+        wrong.append("no swing ratio")
+    elif figures["swing_ratio"] > SWING_LIMIT:
+        wrong.append(f"the swing ratio is {figures['swing_ratio']:.3f}")
+    for reason in wrong:
+        print(f"por: after the dip, {reason}", file=sys.stderr)
+
+    kept = ("ready_us", "mean_error_pct", "swing_ratio", "output_low_v", "output_high_v")
+    result = {name: figures[name] for name in kept if name in figures}
+    result["invalid"] = int(bool(wrong))
+    return result
 
 
 def logic_columns(cases):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import test_wake
 from nyadel import por
 from nyadel.waveform import MeasurementError
 
@@ -171,44 +172,86 @@ def test_ready_held_past_the_grace_after_a_dip_is_invalid():
     assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=True)
 
 
-def circuit_columns(ready_cycles=59, rail=None):
-    """A dip to 0.7 V, PORB back at 3.3 us and READY ready_cycles clocks later."""
-    time = np.arange(0, 5.6e-6, 0.25e-9)
-    vdd = np.interp(time, [0, 1.9e-6, 2.0e-6, 3.0e-6, 3.1e-6, 6e-6], [VDD, VDD, 0.7, 0.7, VDD, VDD])
-    clk = np.where((time % PERIOD) < PERIOD / 2, vdd, 0.0)
-    porb = np.minimum(step(time, 0.2e-6, 0.0, VDD) - step(time, 1.92e-6, 0.0, VDD)
-                      + step(time, 3.3e-6, 0.0, VDD), vdd)
-    ready_at = 3.3e-6 + ready_cycles * PERIOD
-    ready = np.minimum(step(time, 0.2e-6 + 59 * PERIOD, 0.0, VDD) - step(time, 1.93e-6, 0.0, VDD)
-                       + step(time, ready_at, 0.0, VDD), vdd)
-    swing = 0.2 * np.sin(2 * np.pi * time / (8 * PERIOD))
-    int1p = 0.9 + swing / 2
-    if rail is not None:
-        int1p = np.where((time > ready_at + 10 * PERIOD) & (time < ready_at + 12 * PERIOD), rail, int1p)
-    return {"time": time, "clk": clk, "vdd": vdd, "en": vdd, "porb": porb, "ready": ready,
-            "int1p": int1p, "int1n": 0.9 - swing / 2,
-            "int2p": 0.9 + swing / 2, "int2n": 0.9 - swing / 2}
+# the deck's timing, 75 ns later, since the ideal wake here starts 75 ns later too
+DIP_AT = 1.625e-6
+BACK_AT = 2.825e-6
+PORB_BACK = 3.2e-6
 
 
-def test_circuit_dip_known_answer():
-    figures = por.measure_circuit(circuit_columns())
-    assert figures["early_low_v"] == pytest.approx(0.8, abs=2e-3)
-    assert figures["early_high_v"] == pytest.approx(1.0, abs=2e-3)
-    assert figures["invalid"] == 0
+def circuit_columns(ready_cycles=59, share=None, early=None):
+    """A wake, a dip to 0.7 V with EN following the supply, and a second wake whose READY comes
+    ready_cycles clocks after PORB returns, from the ideal loop of the wake tests."""
+    ready_at = PORB_BACK + ready_cycles * PERIOD
+    columns = test_wake.build(enables=(test_wake.ENABLE_AT, BACK_AT - 0.08e-6),
+                              disables=(DIP_AT + 0.08e-6,),
+                              resets=(test_wake.RESET_AT, ready_at - 16 * PERIOD),
+                              readies=(test_wake.READY_AT, ready_at), early=early)
+    time = columns["time"]
+    vdd = np.interp(time, [0, DIP_AT, DIP_AT + 0.1e-6, BACK_AT - 0.1e-6, BACK_AT],
+                    [VDD, VDD, 0.7, 0.7, VDD])
+    columns["vdd"] = vdd
+    columns["porb"] = np.minimum(step(time, 0.05e-6, 0.0, VDD) - step(time, DIP_AT + 0.03e-6, 0.0, VDD)
+                                 + step(time, PORB_BACK, 0.0, VDD), vdd)
+    for name in ("en", "ready", "rst", "clk", "d", "dout"):
+        columns[name] = np.minimum(columns[name], vdd)
+    if share is not None:
+        columns["input"] = np.full_like(time, share * test_wake.FULLSCALE)
+    return columns
+
+
+@pytest.fixture(scope="module")
+def dip():
+    return por.measure_circuit(circuit_columns())
+
+
+def test_circuit_dip_known_answer(dip):
+    assert dip["ready_us"] == pytest.approx((PORB_BACK + 59 * PERIOD - BACK_AT + 0.08e-6) * 1e6, abs=1e-3)
+    assert dip["mean_error_pct"] < 0.1
+    assert dip["swing_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert 0.3 < dip["output_low_v"] < 0.9 < dip["output_high_v"] < 1.4
+    assert dip["invalid"] == 0
 
 
 def test_circuit_dip_with_early_ready_is_invalid():
     assert por.measure_circuit(circuit_columns(ready_cycles=30))["invalid"] == 1
 
 
+def test_mean_off_by_the_limit_is_invalid():
+    # the bits follow 0.2503 of full scale, so these inputs miss by 3 and by 1 %FS
+    assert por.measure_circuit(circuit_columns(share=0.2203))["invalid"] == 1
+    assert por.measure_circuit(circuit_columns(share=0.2403))["invalid"] == 0
+
+
+def test_integrator_held_after_ready_is_invalid():
+    held = por.measure_circuit(circuit_columns(early={"int2": test_wake.clipped(0.6, 12)}))
+    assert held["swing_ratio"] > 1.05
+    assert held["invalid"] == 1
+
+
 def test_integrator_at_a_rail_after_ready_is_invalid():
-    assert por.measure_circuit(circuit_columns(rail=1.6))["invalid"] == 1
-    assert por.measure_circuit(circuit_columns(rail=0.2))["invalid"] == 1
+    railed = por.measure_circuit(circuit_columns(early={"int1": test_wake.clipped(1.5, 4)}))
+    assert railed["output_high_v"] > 1.4
+    assert railed["invalid"] == 1
 
 
-def test_run_ending_inside_the_early_window_fails():
+def test_ready_shown_briefly_as_the_supply_returns_is_excused(dip):
     columns = circuit_columns()
-    inside = columns["time"] < 3.3e-6 + 70 * PERIOD
+    time = columns["time"]
+    glitch = (time > BACK_AT - 0.07e-6) & (time < BACK_AT - 0.07e-6 + 6e-9)
+    columns["ready"] = np.where(glitch, columns["vdd"], columns["ready"])
+    assert por.measure_circuit(columns) == dip
+
+
+def test_supply_that_never_dips_fails():
+    columns = circuit_columns()
+    columns["en"] = np.maximum(columns["en"], VDD)
+    with pytest.raises(MeasurementError):
+        por.measure_circuit(columns)
+
+
+def test_run_ending_inside_the_256_cycles_fails():
+    columns = circuit_columns()
+    inside = columns["time"] < PORB_BACK + (59 + 200) * PERIOD
     with pytest.raises(MeasurementError):
         por.measure_circuit({name: value[inside] for name, value in columns.items()})
 

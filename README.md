@@ -68,6 +68,7 @@ A power-on reset holds the sequencer in reset while the supply is low, because i
 While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.685 V rising, with 15 mV of hysteresis (the `por` bench of the CI run in Results), above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 0.75 uA.
 A reference-free RC detector covers power-up while EN is low.
 A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
+After the supply returns, the detector releases the sequencer 0.2 us later at tt and 0.5 us later at slow, and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
 The sequencer's clock stops once READY is high.
 
 ## Blocks
