@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout picture figures sim sine crossings test pytest signoff clean
+.PHONY: all tables layout picture figures sim sine crossings dips test pytest signoff clean
 
 all: build/nyadel_seq.spice tables layout
 
@@ -57,6 +57,18 @@ sine: build/nyadel_seq.spice layout
 			--out build/sine/$$corner > build/sine/$$corner.log 2>&1 || { cat build/sine/$$corner.log; exit 1; }; \
 		cat build/sine/$$corner.log; \
 	done
+
+# the whole circuit's return from the deeper dips, which CI runs on the logic alone
+DIP_CORNERS ?= tt slow fast
+
+dips: build/nyadel_seq.spice layout
+	@mkdir -p build/dips
+	@failed=0; for corner in $(DIP_CORNERS); do \
+		$(SIGNOFF) sim long/nyadel_long.toml por_dip --corner $$corner --samples 0 -j 2 --at dip=0.3,0 \
+			--out build/dips/$$corner > build/dips/$$corner.log 2>&1 \
+			|| { echo "por_dip at $$corner did not run"; failed=1; }; \
+		grep -v '^Not a sign-off' build/dips/$$corner.log; \
+	done; exit $$failed
 
 crossings: build/nyadel_seq.spice layout
 	@mkdir -p build/crossings

@@ -4,7 +4,7 @@
 * The supply dips to the level dip for 1 us, with 100 ns edges. It starts to fall two clocks
 * after the first READY, when the macro has converted for 18 clocks since RST fell. EN follows
 * the supply, as from logic on the same rail. The run ends 257 clocks after the return's READY
-* at slow, where the detector releases PORB 0.5 us after the supply is back.
+* at slow after a dip to 0 V, where the detector releases PORB 0.6 us after the supply is back.
 vvdd vdd 0 pwl(0 {vdd} 1.55u {vdd} 1.65u {dip} 2.65u {dip} 2.75u {vdd})
 ven en_src 0 pwl(0 0 31.25n 0 31.45n {vdd} 1.55u {vdd} 1.65u {dip} 2.65u {dip} 2.75u {vdd})
 ren en_src en 50
@@ -41,7 +41,7 @@ save v(clk) v(en) v(xdut.porb) v(ready) v(dout) v(xdut.d) v(xdut.rst)
 + v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 + v(vdd) v(vrefp) v(vrefn) v(vcm) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.xint1.xopamp_nb)
-tran 100p 11.2u 0 2n
+tran 100p 11.3u 0 2n
 
 let pvdd = -v(vdd)*i(vvdd)
 let pvrefp = -v(vrefp)*i(vvrefp)
