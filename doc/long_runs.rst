@@ -57,6 +57,30 @@ these figures carry quantization noise and distortion but no thermal noise.
      - 60.4 dB
      - -66.1 dBc
      - -79.3 dBc
+   * - commit 9c065fd, first integrator extracted
+     - tt
+     - -6 dBFS
+     - 45.9 dB
+     - -52.7 dBc
+     - -52.9 dBc
+   * - commit 9c065fd, first integrator extracted
+     - tt
+     - -12 dBFS
+     - 64.6 dB
+     - -72.8 dBc
+     - -78.1 dBc
+   * - commit 9c065fd, first integrator extracted
+     - slow
+     - -6 dBFS
+     - 62.4 dB
+     - -63.7 dBc
+     - -74.5 dBc
+   * - commit 9c065fd, first integrator extracted
+     - slow
+     - -12 dBFS
+     - 61.5 dB
+     - -64.8 dBc
+     - -73.0 dBc
 
 On the extracted first integrator the second harmonic at slow rose by 17 dB, to -63.8 dBc at -6 dBFS, and it now
 sets the SNDR. That commit still had op-amp 2's 60 mV common-mode offset at slow (repaired later, see the design
@@ -184,3 +208,62 @@ Two figures have little margin. The assistant's residual charge at tt with high 
 limit of 0.25, the closest of any corner, and its cause has not been separated yet. With
 low passives int1 reaches 1.34 V, 60 mV inside the 1.4 V bound of the swing measurement, because the integrators'
 time constants are 11% short there. No case failed, so no row was added for the crossings.
+
+The whole circuit's return from deeper dips
+-------------------------------------------
+
+CI runs the whole circuit through the 1 us dip to 0.7 V (``por_dip``), and the logic, clock gates and bias alone
+through the dips to 0.7, 0.3 and 0 V (``por_dips``). ``make dips`` runs the whole circuit's ``por_dip`` deck at the
+two deeper dips at tt, slow and fast. The run below was made on the tree of commit 2b9a468, whose deck runs for 11.3 us,
+which the 0 V dip at slow needs (its READY comes 0.35 us later than at tt). Every case was valid: READY
+fell and rose as the reset's rule asks, and the 256 clocks after the return's READY met the wake limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dip
+     - Ready after EN returns
+     - Mean error
+     - Swing ratio
+     - Integrator range
+   * - tt
+     - 0.3 V
+     - 1.736 us
+     - 0.17 %FS
+     - 1.000
+     - 0.65 to 1.18 V
+   * - tt
+     - 0 V
+     - 1.726 us
+     - 0.17 %FS
+     - 1.000
+     - 0.66 to 1.18 V
+   * - slow
+     - 0.3 V
+     - 2.062 us
+     - 0.31 %FS
+     - 1.000
+     - 0.75 to 1.11 V
+   * - slow
+     - 0 V
+     - 2.076 us
+     - 0.31 %FS
+     - 1.000
+     - 0.77 to 1.09 V
+   * - fast
+     - 0.3 V
+     - 1.635 us
+     - 0.11 %FS
+     - 1.000
+     - 0.47 to 1.34 V
+   * - fast
+     - 0 V
+     - 1.626 us
+     - 0.10 %FS
+     - 1.000
+     - 0.49 to 1.32 V
+
+The ready time after a dip counts from EN's return, which follows the supply, and includes the detector's delay
+before it releases PORB. At slow it is over 2 us; the ready-time limit applies to a wake from EN with the supply
+in range, so it is recorded here and not held to that limit.

@@ -204,8 +204,13 @@ CAP_MARGIN = 1.6
 # The switch controls keep to one side, and each half of the circuit follows in its own group
 # with a supply between the two. The virtual grounds (XP, XN) are the most sensitive nets: a
 # coupling between them counts twice for a differential signal and slows the loop.
+# The DAC1 controls mirror each other between DON and DBON: each has its complement on one side
+# and a static net on the other, and D and DB each have one static neighbour. In the earlier
+# order DON, DONB, DBON, DBONB the two paths differed by up to 18 fF, which skewed DAC1's make
+# and break edges against each other, gave an error that follows the bit density, and raised
+# the second harmonic at slow to -64 dBc.
 ROUTE_ORDER = [
-    "D", "DB", "EN", "RST", "RSTB", "CLON", "CLONB", "INON", "INONB", "DON", "DONB", "DBON", "DBONB",
+    "RST", "D", "DB", "EN", "RSTB", "CLON", "CLONB", "INONB", "DON", "DONB", "DBONB", "DBON", "INON",
     "VDD", "VREFP",
     "INP", "AP", "BP", "DACP", "REPP", "GP", "SP", "DP", "RMP", "CMP", "ZP", "FP", "OAP", "OUTP", "XP",
     "VSS",
