@@ -61,7 +61,7 @@ extracted from its layout.
      - ``make sine``, recorded in ``doc/long_runs.rst``: 69.9 dB and -79.7 dBc at -6 dBFS, 62.1 dB and -69.7 dBc at -12 dBFS at slow. The remaining loss follows the integrators' time constants (RC corner and op-amp 1's bandwidth), and the -80 dBc goal at -12 dBFS stays open as ``sine_hd3_slow``.
    * - R6. The power-on reset had no supply threshold, so on a 20 us ramp at fast READY rose at 1.01 V with the op-amps unbiased.
      - Serious
-     - ``nyadel_por`` has a level detector, a poly string of VDD against VCM into a comparator with about 15 mV of hysteresis, enabled with EN, ahead of the old RC delay, which stays as a crude detector for power-up with EN low.
+     - ``nyadel_por`` has a level detector, a poly string of VDD against VCM into a comparator with about 13 mV of hysteresis, enabled with EN, ahead of the old RC delay, which stays as a crude detector for power-up with EN low.
      - ``por`` prints the trips (rising 1.685, 1.688 and 1.680 V at tt, slow and fast) and counts invalid cases on 20 us and 100 us ramps and a ramp that stops at 1.55 V. Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_ramps``.
    * - R7. The power-on reset did not re-arm: after 1 us dips to 0.7, 0.3 and 0 V READY came back high without a reset.
      - Serious
@@ -78,7 +78,7 @@ extracted from its layout.
    * - R10. A trip window of 1.45 to 1.65 V cannot be met without a reference.
      - Serious
      - The detector takes its accuracy from VCM. The macro's own minimum working supply was measured first (1.65, 1.68 and at most 1.50 V at tt, slow and fast) and the trips are placed above it and at least one hysteresis step below 1.71 V.
-     - Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_trip_step``. At slow the window is about 7 mV on each side, and no mismatch run of the detector exists yet (``por_trip_mismatch``).
+     - Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_trip_step``. At slow the window is about 8 mV below and 9 mV above the trip, and rows ``por_trip_mismatch`` and ``por_trip_step_mismatch`` hold it over 20 fixed-seed mismatch samples.
    * - R11. "READY high while VDD is below 1.71 V" fails every legal design.
      - Serious
      - READY is counted against validity: it must fall within 4 clocks of PORB falling, stay low for at least 42 clocks after PORB rises, and the wake figures must hold once it rises. Dips have 100 ns edges.

@@ -3,62 +3,67 @@
 .subckt nyadel_por VDD VSS VCM EN PORB
 
 * supply divider
-* The trip is VCM times the string's ratio, so the string repeats one unit (112 kOhm,
-* 0.35 x 112 um) to hold that ratio over the resistor corners. With the trim the rising trip
-* is 1.691 V, less 0.2% to 0.6% of systematic comparator offset. While the output is high RH
-* adds 0.3 of a unit, which takes the falling trip about 15 mV lower. About 0.45 uA at 1.8 V.
-xrt1 VDD T1 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt12 T11 T12 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt13 T12 T13 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt14 T13 T14 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrt15 T14 DIV VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb1 DIV B1 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb2 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb3 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb4 B3 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb7 B6 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb8 B7 B8 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb9 B8 B9 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb10 B9 B10 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb11 B10 B11 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb12 B11 B12 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb13 B12 B13 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=112
-xrb17 B16 TRIM VSS sky130_fd_pr__res_high_po w=0.35 l=112
-* trim, 3 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
-xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=6
-xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=34
+* The trip is VCM times the string's ratio, so the string repeats one unit (72 kOhm,
+* 0.35 x 72 um) to hold that ratio over the resistor corners. The rising trip is 1.688 V at
+* slow. While the output is high RH adds 0.2 of a unit, which takes the falling trip about
+* 13 mV lower. About 0.7 uA at 1.8 V: the units are short so that DIV, behind the comparator's
+* gate, follows the supply within a few hundred ns.
+xrt1 VDD T1 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt12 T11 T12 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt13 T12 T13 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt14 T13 T14 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrt15 T14 DIV VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb1 DIV B1 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb2 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb3 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb4 B3 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb5 B4 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb6 B5 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb7 B6 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb8 B7 B8 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb9 B8 B9 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb10 B9 B10 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb11 B10 B11 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb12 B11 B12 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb13 B12 B13 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=72
+xrb17 B16 TRIM VSS sky130_fd_pr__res_high_po w=0.35 l=72
+* trim, 6 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
+xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=12.2
+xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=14.1
 * shorts RH while the supply is below the trip
 xmhys HYS BELOW BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The switch sits at the bottom, so the string floats up to VDD while EN is low and DIV starts
-* above VCM. Otherwise DIV would have to charge up through 0.9 MOhm on every enable, and at
-* slow, 24 mV above the trip, that held PORB low for several hundred ns.
-* a few kOhm against 3.6 MOhm
+* above VCM. Otherwise DIV would have to charge up through 0.55 MOhm on every enable, and at
+* slow, 24 mV above the trip, that held PORB low for several hundred ns. The price: an enable
+* at a supply below the trip shows PORB high until DIV has fallen below VCM, 0.24 us at tt
+* (1.60 V) and 0.35 us at slow (1.66 V), well inside the 43 clocks before RST falls.
+* a few kOhm against 2.3 MOhm
 xmdivon BOTTOM EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator, DIV against VCM
 * Once enabled, a comparator with no tail current or no mirror headroom lets OUTC fall, so it
 * reads a low supply.
-* 8 um2 pairs and loads, for roughly 2 mV of offset sigma, 4 mV of trip
-xmin1 MIR DIV TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmin2 OUTC VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C
-xmld1 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmld2 OUTC MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 32 um2 pair: its threshold mismatch sets most of the trip's 2.4 mV sigma at slow, and its
+* gate on DIV is what the string must charge
+xmin1 MIR DIV TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmin2 OUTC VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C; long and narrow, so
+* their gm is a fraction of the pair's and their mismatch counts little
+xmld1 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld2 OUTC MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tail, about 0.25 uA from the 0.35 V left under VCM
 xmtail TAIL EN TSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrtail TSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
