@@ -1,4 +1,5 @@
-* Nyadel power-on reset with the sequencer, clock gates and bias on 1 us supply ramps
+* Nyadel power-on reset with the sequencer, clock gates and bias on 1 us supply ramps, and an
+* enable at a supply below the trip
 
 * wake-up control as in the top level, with the integrators' bias diodes as loads
 .subckt wakeup VDD VSS VCM CLK EN PORB READY
@@ -34,6 +35,13 @@ vvdd_short vdd_short 0 pwl(0 0 100n 0 1.1u 1.55)
 ren_short vdd_short en_short 50
 xshort vdd_short 0 vcm clk en_short porb_short ready_short wakeup
 
+* EN rising at a supply that stopped at 1.60 V, below the falling trip, once the RC delay is
+* over: the comparator starts out reading a good supply, so PORB shows until it has decided,
+* and READY, 59 clocks later, must still never rise. The run lasts those 59 clocks past EN.
+vvdd_late vdd_late 0 pwl(0 0 100n 0 1.1u 1.6)
+ven_late en_late 0 pwl(0 0 2.4u 0 2.42u 1.6)
+xlate vdd_late 0 vcm clk en_late porb_late ready_late wakeup
+
 .option klu method=gear
 
 .control
@@ -41,7 +49,8 @@ set num_threads=1
 save v(clk)
 + v(vdd_ramp) v(en_ramp) v(porb_ramp) v(ready_ramp)
 + v(vdd_short) v(en_short) v(porb_short) v(ready_short)
-tran 100p 3.6u 0 1n
++ v(vdd_late) v(en_late) v(porb_late) v(ready_late)
+tran 100p 4.4u 0 1n
 let clock = v(clk)
 let vdd_ramp = v(vdd_ramp)
 let en_ramp = v(en_ramp)
@@ -51,9 +60,14 @@ let vdd_short = v(vdd_short)
 let en_short = v(en_short)
 let porb_short = v(porb_short)
 let ready_short = v(ready_short)
+let vdd_late = v(vdd_late)
+let en_late = v(en_late)
+let porb_late = v(porb_late)
+let ready_late = v(ready_late)
 set wr_singlescale
 set wr_vecnames
 wrdata por_ramps.txt clock vdd_ramp en_ramp porb_ramp ready_ramp
 + vdd_short en_short porb_short ready_short
++ vdd_late en_late porb_late ready_late
 .endc
 .end

@@ -62,7 +62,7 @@ extracted from its layout.
    * - R6. The power-on reset had no supply threshold, so on a 20 us ramp at fast READY rose at 1.01 V with the op-amps unbiased.
      - Serious
      - ``nyadel_por`` has a level detector, a poly string of VDD against VCM into a comparator with about 13 mV of hysteresis, enabled with EN, ahead of the old RC delay, which stays as a crude detector for power-up with EN low.
-     - ``por`` prints the trips (rising 1.685, 1.688 and 1.680 V at tt, slow and fast) and counts invalid cases on 20 us and 100 us ramps and a ramp that stops at 1.55 V. Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_ramps``.
+     - ``por`` prints the trips (rising 1.687, 1.688 and 1.686 V at tt, slow and fast) and counts invalid cases on 20 us and 100 us ramps and a ramp that stops at 1.55 V. Rows ``por_trip_tt``, ``por_trip_slow``, ``por_trip_fast`` and ``por_ramps``.
    * - R7. The power-on reset did not re-arm: after 1 us dips to 0.7, 0.3 and 0 V READY came back high without a reset.
      - Serious
      - The level detector resets the sequencer whenever VDD falls below its falling trip.

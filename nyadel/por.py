@@ -14,7 +14,9 @@ RESET_CYCLES = 42
 LOGIC_SUPPLY = 0.9
 
 DETECTOR_CASES = ("trip", "slow", "mid", "short")
-RAMP_CASES = {"ramp": True, "short": False}
+# case: whether READY must rise again after every release (True), may (False) or must never
+# rise (None), as on a supply that never enters the range
+RAMP_CASES = {"ramp": True, "short": None, "late": None}
 DIP_CASES = {"dips": True}
 CIRCUIT_COLUMNS = wake.COLUMNS + ("porb",)
 
@@ -67,8 +69,8 @@ def released(en, porb):
 
 def ready_invalid(time, vdd, porb, ready, period, recovers):
     """READY must fall within the grace clocks of PORB falling, wait RESET_CYCLES clocks after
-    PORB rises, and, where the case recovers, rise again after every PORB rise. PORB here is
-    the sequencer's release, EN and PORB together."""
+    PORB rises, and, where the case recovers, rise again after every PORB rise; where recovers
+    is None it must never rise. PORB here is the sequencer's release, EN and PORB together."""
     porb_rises, porb_falls = edges(time, vdd, porb)
     returns = crossings(time, vdd, LOGIC_SUPPLY, rising=True)
     porb_high = logic_margin(vdd, porb) > 0
@@ -87,6 +89,8 @@ def ready_invalid(time, vdd, porb, ready, period, recovers):
     ready_rises = time[1:][counted[1:] & ~counted[:-1]]
     if counted[0]:
         ready_rises = np.concatenate([[time[0]], ready_rises])
+    if recovers is None and len(ready_rises) > 0:
+        return True
     for rise in ready_rises:
         before = porb_rises[porb_rises < rise]
         if len(before) == 0 or rise - before[-1] < RESET_CYCLES * period:

@@ -120,6 +120,38 @@ def test_case_that_never_recovers_is_invalid():
     assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=False)
 
 
+def test_ready_in_a_case_that_must_never_be_ready_is_invalid():
+    time, vdd, porb, ready = logic_trace(1.0e-6, 1.0e-6 + 59 * PERIOD)
+    assert por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=None)
+    assert not por.ready_invalid(time, vdd, porb, ready, PERIOD, recovers=False)
+
+
+def ramp_columns(late_porb_stop, late_ready_rise):
+    """The three cases of the ramp bench at a steady supply: a wake, a case that never
+    releases, and an enable at 2.4 us whose PORB shows until late_porb_stop."""
+    time, vdd, porb, ready = logic_trace(1.0e-6, 1.0e-6 + 59 * PERIOD)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    en = np.full_like(time, VDD)
+    columns = {"time": time, "clock": clock,
+               "vdd_ramp": vdd, "en_ramp": en, "porb_ramp": porb, "ready_ramp": ready,
+               "vdd_short": vdd, "en_short": en, "porb_short": 0 * vdd, "ready_short": 0 * vdd}
+    columns["vdd_late"] = vdd
+    columns["en_late"] = step(time, 2.4e-6, 0.0, VDD)
+    columns["porb_late"] = pulse(time, 0.0, late_porb_stop, VDD)
+    columns["ready_late"] = step(time, late_ready_rise, 0.0, VDD)
+    return columns
+
+
+def test_enable_below_the_trip_with_a_short_porb_is_valid():
+    columns = ramp_columns(late_porb_stop=2.75e-6, late_ready_rise=9e-6)
+    assert por.measure_logic(columns, por.RAMP_CASES)["invalid"] == 0
+
+
+def test_enable_below_the_trip_that_becomes_ready_is_invalid():
+    columns = ramp_columns(late_porb_stop=9e-6, late_ready_rise=2.4e-6 + 59 * PERIOD)
+    assert por.measure_logic(columns, por.RAMP_CASES)["invalid"] == 1
+
+
 def test_dip_with_restart_is_valid():
     time, vdd, porb, ready = logic_trace(0.2e-6, 0.2e-6 + 59 * PERIOD, dip=(2e-6, 3.1e-6, 3.3e-6))
     ready = np.maximum(ready, step(time, 3.3e-6 + 59 * PERIOD, 0.0, VDD))

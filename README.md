@@ -68,6 +68,7 @@ A power-on reset holds the sequencer in reset while the supply is low, because i
 While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.687 V rising, with 12 to 13 mV of hysteresis (the `por` bench of the CI run in Results), above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 1.0 uA at tt and 1.3 uA at fast. Over 20 fixed-seed mismatch samples its rising trip has a sigma of 2.4 mV at slow.
 A reference-free RC detector covers power-up while EN is low.
 A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
+An enable at a supply below the trip releases the sequencer for 0.20 to 0.32 us, until the comparator has decided, far short of the 43 clocks before RST falls; the `por_ramps` bench enables the macro at 1.60 V and holds READY low throughout.
 After the supply returns, the detector releases the sequencer 0.2 us later at tt and 0.5 us later at slow, and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
 The sequencer's clock stops once READY is high.
 
