@@ -261,6 +261,37 @@ Whole-circuit dip run through 256 clocks after READY
    runs on the machine, so at slow it is over the 5-minute budget of a whole-circuit run. After the return,
    READY comes 1.76 us after EN at tt and 2.06 us at slow, because of the detector's delay after the supply returns.
    The ready-time row applies to a wake from EN, so this is recorded and not held to a limit.
+   In a later session the same deck at slow took 860 CPU s with six runs on the machine, and the whole-circuit
+   runs of the CI run 870 to 1160 s of wall time each; the budget is open as ``ci_time``.
+
+Second harmonic from the drawn DAC1 controls
+   On the drawn first integrator the second harmonic at slow and -6 dBFS rose from -80.7 dBc (schematic) to
+   -63.8 dBc in ``make sine``. The bitstream's error had an even shape, +0.03 %FS of mean at the tone's peaks and
+   -0.05 %FS at its zero crossings, so it followed the bit density. The extracted netlist was cut apart in
+   2048-clock copies of the sine deck at slow and -6 dBFS, in ``build/`` only: extracted 62.6 dB and HD2 -63.5 dBc,
+   schematic 69.9 dB and -71.7 dBc, every extracted capacitor made equal between the two halves 69.6 dB and
+   -71.3 dBc. Making only the DAC1 control nets (D, DB and the four gate drives) equal gave 66.6 dB and -67.1 dBc;
+   only op-amp 1's core nets, 61.1 dB and -61.7 dBc; the rest, 62.7 dB and -63.6 dBc; and removing the largest
+   single asymmetric coupling (the assistant's gate to op-amp 1's common-mode node), 63.9 dB and -64.1 dBc. So the
+   DAC1 controls carried the largest part. Their tracks ran DON, DONB, DBON, DBONB side by side, so each path saw
+   different neighbours, up to 18 fF apart, which skewed DAC1's make and break edges against each other; an int1-alone
+   run with ideal D and DB gave only 1.9e-4 FS per transition of that kind, which a bit density turns into the even
+   error above. The tracks now mirror each other (each control has its complement on one side and a static net on
+   the other), which leaves the control nets within about 1.6 fF of each other in the extraction. In the same
+   2048-clock copy at tt and -6 dBFS the second harmonic went from -69.8 dBc to -75.5 dBc (67.4 to 67.9 dB), and
+   the CI run's worst mean error at +0.25 FS fell from 0.29 to 0.07 %FS. But ``make sine`` at slow and -6 dBFS
+   on the new tracks (commit 64359f4) still reads -64.0 dBc and 62.7 dB, so this fix did not remove the harmonic
+   at slow, and the rest of it lies in the interplay that only the all-symmetric netlist removed. It stays open
+   as ``sine_hd2_extracted``; the tracks stay mirrored.
+
+Error burst in the typical sine run
+   ``make sine`` at tt and -6 dBFS on commit 9c065fd read 45.9 dB, against 64.6 dB at -12 dBFS, because of one
+   burst of about +1 %FS of mean error over some 100 clocks at 39 to 42.5 us, while the input rose from 0.40 to 0.49
+   of full scale. The integrators stayed inside their range (int1 0.66 to 1.17 V in DC runs at +0.45 and +0.5 FS at
+   tt, which were clean), the waveforms showed no clipping and no comparator decision near zero, and the ideal loop
+   at the measured time constants gives 75 dB on that input. The 2048-clock records did not show it, but the
+   4096-clock run on commit 64359f4 reads 47.2 dB again. Its cause is not found; it stays open as
+   ``sine_tt_burst``.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

@@ -81,13 +81,35 @@ these figures carry quantization noise and distortion but no thermal noise.
      - 61.5 dB
      - -64.8 dBc
      - -73.0 dBc
+   * - commit 64359f4, first integrator extracted, DAC1 control tracks mirrored
+     - tt
+     - -6 dBFS
+     - 47.2 dB
+     - -54.4 dBc
+     - -54.9 dBc
+   * - commit 64359f4, first integrator extracted, DAC1 control tracks mirrored
+     - slow
+     - -6 dBFS
+     - 62.7 dB
+     - -64.0 dBc
+     - -71.4 dBc
 
-On the extracted first integrator the second harmonic at slow rose by 17 dB, to -63.8 dBc at -6 dBFS, and it now
-sets the SNDR. That commit still had op-amp 2's 60 mV common-mode offset at slow (repaired later, see the design
-notes), and the drawn cell's two halves differ by a few femtofarads at X. Neither cause has been separated yet,
-and the run has not been repeated on the repaired op-amp 2. This is open as ``sine_hd2_extracted``.
+On the extracted first integrator the second harmonic at slow rose by 17 dB, to -63.8 dBc at -6 dBFS, and it sets
+the SNDR. Commit f4c7aff still had op-amp 2's 60 mV common-mode offset at slow; on commit 9c065fd, with op-amp 2
+repaired, the second harmonic reads the same, -63.7 dBc. Shorter copies of the deck with parts of the extracted
+capacitance made symmetric put the largest share on the DAC1 control tracks (see the design note "Second harmonic
+from the drawn DAC1 controls"), which now mirror each other. On commit 64359f4, with the mirrored tracks, the
+second harmonic at slow and -6 dBFS still reads -64.0 dBc, so the tracks were not its cause, or not the whole
+of it. This is open as ``sine_hd2_extracted``.
 
-The third harmonic at slow misses the project's goal of -80 dBc at -12 dBFS by 10 dB, and meets it at -6 dBFS
+The run at tt and -6 dBFS on commit 9c065fd reads 45.9 dB because of one burst of about +1 %FS of mean error over
+some 100 clocks, while the same record at -12 dBFS reads 64.6 dB. On commit 64359f4 the same case reads 47.2 dB, so
+the loss at tt and -6 dBFS repeats. Its cause is not found (``sine_tt_burst``).
+
+The -12 dBFS cases of ``make sine`` on commit 64359f4 were stopped before they ended, to leave the machine to the
+CI run, and have no figures.
+
+With the first integrator on its schematic (commit d26bb11), the third harmonic at slow misses the project's goal of -80 dBc at -12 dBFS by 10 dB, and meets it at -6 dBFS
 only within 0.3 dB. It is not a static nonlinearity of the input path. With the input gate on the virtual-ground
 side, the ``linearity`` bench reads the path's bow as -95 dBc of third harmonic at slow, and the harmonic is
 larger at -12 dBFS than at -6 dBFS, where a static curve would give the reverse.

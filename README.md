@@ -52,7 +52,7 @@ A DAC1 edge steps the current into the first integrator's virtual ground by abou
 Without help, op-amp 1 has to supply that step at its output within a nanosecond, and its virtual ground moves until it does.
 The assistant OTA sees the same edge through a replica DAC and puts the step straight into the integrator's outputs, so the op-amp handles only what is left.
 The `assist` bench steps DAC1 on the drawn first integrator and then brings the same current step in through R1, which the assistant does not see.
-At slow the op-amp's charge in the first 2 ns falls to 0.20 of the unassisted one, and the virtual ground's peak in that time from 46 mV to 22 mV (the `assist` run at slow of the CI run in Results).
+At slow the op-amp's charge in the first 2 ns falls to 0.19 of the unassisted one, and the virtual ground's peak in that time from 46 mV to 21 mV (the `assist` run at slow of the CI run in Results).
 
 ![Virtual ground and op-amp 1 current after a DAC1 edge, with and without the assistant](doc/assist_vg.png)
 
@@ -69,7 +69,7 @@ While EN is high a level detector compares a poly divider of VDD with VCM and tr
 A reference-free RC detector covers power-up while EN is low.
 A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
 An enable at a supply below the trip releases the sequencer for 0.20 to 0.32 us, until the comparator has decided, far short of the 43 clocks before RST falls; the `por_ramps` bench enables the macro at 1.60 V and holds READY low throughout.
-After the supply returns, the detector releases the sequencer 0.2 us later at tt and 0.5 us later at slow, and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
+After the supply returns, the detector releases the sequencer 0.33 us later at tt and 0.5 us later at slow (the `por_dips` runs in CI), and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
 The sequencer's clock stops once READY is high.
 
 ## Blocks
@@ -99,17 +99,17 @@ The sequencer's clock stops once READY is high.
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit a30d76a on 2026-12-23 (22.5 minutes), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 5166d5e on 2026-12-23 (69 minutes, with two long sine runs on the machine beside it, over the 30-minute budget; see `ci_time` in `signoff/pending`), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
 The first integrator is simulated from its drawn layout with extracted capacitance (marked extracted), and every other block from its schematic.
 Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Bitstream mean error at +0.25 FS | at most 2 %FS | 0.29 %FS | slow | extracted int1 |
-| Mean error over 8 mismatch samples | at most 2 %FS | 0.86 %FS | tt | extracted int1 |
+| Bitstream mean error at +0.25 FS | at most 2 %FS | 0.07 %FS | fast | extracted int1 |
+| Mean error over 8 mismatch samples | at most 2 %FS | 0.76 %FS | tt | extracted int1 |
 | Time from enable to ready | at most 2 us | 1.470 us | slow | extracted int1 |
 | Integrator swing at ready over swing later | at most 1.05 | 1.000 | every corner | extracted int1 |
-| Active power | at most 3 mW | 1.42 mW | tt | extracted int1 |
+| Active power | at most 3 mW | 1.43 mW | tt | extracted int1 |
 | Power-down current | at most 2 uA | 0.88 uA | fast, 85 C | extracted int1 |
 | Input-referred noise, 1 Hz to 200 kHz, 85 C (estimate from .noise) | at most 35 uV | 27.9 uV | slow | extracted |
 | First-integrator phase margin | at least 55 deg | 83.9 deg | fast | extracted |
@@ -118,18 +118,20 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Second-integrator common-mode phase margin | at least 45 deg | 78.9 deg | fast | schematic |
 | Bias start-up | at most 1 us | 0.32 us | slow | schematic |
 | Comparator offset sigma, 30 samples (stretch) | at most 5 mV | 3.76 mV | tt | schematic |
-| Assistant step over DAC1's (project row) | 0.9 to 1.1 | 0.951 to 1.046 | fast, slow | extracted |
-| Op-amp 1 charge after a DAC1 edge, assisted over unassisted (project row) | at most 0.25 | 0.218 | tt | extracted |
-| Worst common-mode error, 10 clocks before and after RST falls, int1 / int2 (project rows) | at most 50 mV | 32.6 / 11.7 mV | slow, fast | extracted int1 |
-| Op-amp 1 load gate before the release (project row) | at most 5 mV | 2.5 mV | slow | extracted |
-| Second wake after 300 ns off: ready time, mean error, swing (project rows) | 2 us, 2 %FS, 1.05 | 1.470 us, 0.30 %FS, 1.000 | slow | extracted int1 |
-| Swing ratio with both integrators preloaded at a rail (project row) | at least 1.05 | 10.7 | tt | extracted int1 |
-| Power-on reset rising trip against the minimum working supply (project rows) | 1.65, 1.68, 1.50 V | 1.685, 1.688, 1.680 V | tt, slow, fast | schematic |
-| Power-on reset trip plus one hysteresis step (project row) | at most 1.71 V | 1.703 V | slow | schematic |
+| Assistant step over DAC1's (project row) | 0.9 to 1.1 | 0.953 to 1.049 | fast, slow | extracted |
+| Op-amp 1 charge after a DAC1 edge, assisted over unassisted (project row) | at most 0.25 | 0.215 | tt | extracted |
+| Worst common-mode error, 10 clocks before and after RST falls, int1 / int2 (project rows) | at most 50 mV | 33.2 / 11.9 mV | slow, fast | extracted int1 |
+| Op-amp 1 load gate before the release (project row) | at most 5 mV | 2.1 mV | slow | extracted |
+| Second wake after 300 ns off: ready time, mean error, swing (project rows) | 2 us, 2 %FS, 1.05 | 1.470 us, 0.06 %FS, 1.000 | slow, tt, every corner | extracted int1 |
+| Swing ratio with both integrators preloaded at a rail (project row) | at least 1.05 | 10.1 | tt | extracted int1 |
+| Power-on reset rising trip against the minimum working supply (project rows) | 1.65, 1.68, 1.50 V | 1.687, 1.688, 1.686 V | tt, slow, fast | schematic |
+| Power-on reset trip plus one hysteresis step (project row) | at most 1.71 V | 1.701 V | slow | schematic |
+| Power-on reset rising trip over 20 mismatch samples (project row) | at least 1.68 V | 1.682 V | slow | schematic |
+| Power-on reset trip plus one step over 20 mismatch samples (project row) | at most 1.71 V | 1.706 V | slow | schematic |
 | Wrong READY on ramps and dips, and after a dip on the whole circuit (project rows) | 0 | 0 | every corner | schematic, extracted int1 |
-| Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.63 | slow | extracted int1 |
+| Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.58 | slow | extracted int1 |
 
-The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.4 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
+The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.35 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
 The peak SNDR rows, the model's agreement with the transistors, the sequencer's logic bench and its OpenROAD flow are not built yet. They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
 The mean error is only measured at +0.25 FS, and the noise figure is an estimate from `.noise`, because ngspice devices are silent in a transient.
 The coherent-sine runs and the crossed corners are outside CI and are recorded in `doc/long_runs.rst`.
@@ -146,7 +148,7 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 | `make sim` | Runs the whole circuit at typical (the `wake` bench) and prints its figures |
 | `make test` | Runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator) |
 | `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
-| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (about 1.5 CPU hours a case) |
+| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (1.5 CPU hours a case or more; over 2 hours on a loaded machine) |
 | `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
 
 `signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`.
