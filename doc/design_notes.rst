@@ -146,11 +146,12 @@ Power-on reset trip under mismatch
    a ramp case. Its 8 um2 pair and loads were each in weak inversion, so the loads' mismatch counted as much as the
    pair's. Pairs and loads of 8 by 4 um gave a sigma of 4.1 mV. Pairs and loads of 16 by 6 um, with twice the tail
    current, gave 2.5 mV, but the pair's gate behind the string's 1 MOhm made DIV lag the supply: the apparent step
-   on the bench's slow ramp grew from 15 to 18 mV, PORB came 0.75 us after the supply's return from a dip at tt
-   (0.2 us before), so the last READY of ``por_dips`` fell past the end of its run, and an enable at 1.66 V at slow
-   showed PORB high for 1.06 us, close to the 43 clocks before RST falls. The detector now has an 8 by 4 um pair,
-   1 by 20 um loads in strong inversion, a string of 72 kOhm units (about 0.7 uA, a third less resistance behind
-   DIV), 13 mV of step and the trim moved 3 mV: sigma 2.4 mV over 20 samples at slow, with the rising trip from
+   on the bench's slow ramp grew from 15 to 18 mV, and PORB came 0.75 us after the supply's return from a dip at tt
+   (0.2 us before), so the last READY of ``por_dips`` fell past the end of its run. An 8 by 4 um pair with 1 by
+   20 um loads in strong inversion, on the same string, gave 2.3 mV, but an enable at 1.66 V at slow showed PORB
+   high for 1.06 us, close to the 43 clocks before RST falls. The detector now has that pair and those loads on a
+   string of 72 kOhm units (about 0.7 uA, a third less resistance behind DIV), 13 mV of step and a trim that
+   lowers the trip about 5 mV more: sigma 2.4 mV over 20 samples at slow, with the rising trip from
    1.682 to 1.693 V and the trip plus a step at most 1.706 V (rows ``por_trip_mismatch`` and
    ``por_trip_step_mismatch``). PORB now returns 0.33 us after a dip at tt and 0.5 us at slow, and an enable below
    the trip shows PORB for 0.24 us at tt (1.60 V) and 0.35 us at slow (1.66 V), against 0.33 and 0.75 us before.

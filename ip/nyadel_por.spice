@@ -40,7 +40,7 @@ xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb17 B16 TRIM VSS sky130_fd_pr__res_high_po w=0.35 l=72
-* trim, 6 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
+* trim, about 8 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
 xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=12.2
 xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=14.1
 * shorts RH while the supply is below the trip
