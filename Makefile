@@ -79,16 +79,18 @@ crossings: build/nyadel_seq.spice layout
 		grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log; \
 	done; done; exit $$failed
 
-test: pytest signoff
+# the tables, the unit tests and each configuration's sign-off side by side, each log whole
+test:
+	$(MAKE) --no-print-directory -j 4 -O tables pytest signoff
 
 pytest: build/nyadel_seq.spice layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: all layout
-	@for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: build/nyadel_seq.spice layout
+	@echo "== $(SIGNOFF) run signoff/$*.toml"
+	@$(SIGNOFF) run signoff/$*.toml
 
 clean:
 	rm -rf build

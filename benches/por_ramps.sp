@@ -42,7 +42,9 @@ vvdd_late vdd_late 0 pwl(0 0 100n 0 1.1u 1.6)
 ven_late en_late 0 pwl(0 0 2.4u 0 2.42u 1.6)
 xlate vdd_late 0 vcm clk en_late porb_late ready_late wakeup
 
-.option klu method=gear
+* trtol=10 and bypass=1 take a fifth off the run. PORB's edges move by up to 7 ns, with the
+* same verdicts.
+.option klu method=gear trtol=10 bypass=1
 
 .control
 set num_threads=1

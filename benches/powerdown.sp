@@ -35,8 +35,9 @@ cgclk gclk_alone 0 15f
 
 * KLU is faster here and this deck runs no .noise. Gear integration, because the trapezoidal
 * rule rang on the latch nodes and once carried a comparator decision through the retiming flop.
-* trtol=10 takes 10% off the run with the same figures.
-.option klu method=gear trtol=10
+* trtol=10 takes 10% off the run with the same figures, and bypass=1 another fifth; the
+* power-down current moves by 2%.
+.option klu method=gear trtol=10 bypass=1
 
 .control
 set num_threads=1

@@ -294,6 +294,35 @@ Error burst in the typical sine run
    4096-clock run on commit 64359f4 reads 47.2 dB again. Its cause is not found; it stays open as
    ``sine_tt_burst``.
 
+CI time on a slower machine
+   The clean-clone CI run of commit 5166d5e took 4153 s: 3233 s in the macro's spec check, 563 s in its fault check
+   and the rest in the tables, the unit tests and the drawn cell's configuration. In the run of commit 657483e the
+   spec check took 2744 s, and its runs, timed from file dates, add up to 20,150 s: 11 ``wake`` runs 7,400 s,
+   ``por_dip`` 2,650 s, ``wake2`` 2,430 s, ``por_ramps`` 2,070 s, 30 ``comparator`` samples 1,650 s, ``por_dips``
+   1,410 s and ``powerdown`` 950 s. A ``wake`` run at tt now takes 360 s alone and 640 s with eight at once,
+   against about 250 s under load before (see the note on whole-circuit runs over 5 CPU minutes). In a 3 us piece
+   of it (11,500 time points, 55,000 iterations) device evaluation takes 70% of the time. The sequencer's 410
+   kit-cell transistors cost as much as the rest of the circuit, idle or not, because ``bypass=1`` only skips
+   iterations after the first at each time point: the same piece with RST and READY from ideal sources took 47%
+   less time to load. Tries on the 3 us piece:
+
+   - ``chgtol=1e-13`` took a third of the iterations off, but PORB was released 10 clocks late and then fell once,
+     because the detector's nanoampere nodes lost their accuracy. Not taken.
+   - A clock made of the hyperbolic tangent of a sine, with no breakpoints, halved the time points, but the solver
+     stepped over each 200 ps edge in one step. Not taken.
+   - ``reltol=2e-3`` took 13% off and a 2 ns step limit 4% of the iterations. Not taken, since the mean error rows
+     sit within a few tenths of a percent of full scale.
+   - Huge pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) took 5% off with eight runs at once.
+     Not taken, as a setting of the machine rather than of the project.
+   - ``trtol=10`` and ``bypass=1`` in ``por_ramps``, ``por_dips`` and ``powerdown``, as the other whole-circuit
+     decks have them, took 23% off each with the same verdicts. Taken. In the comparator's deck the same options
+     moved three samples' offsets by 0.25 to 1.25 mV, so that deck keeps its settings.
+   - ``make test`` now builds the tables and runs the unit tests and both configurations side by side.
+
+   The rows themselves fix most of the load: the locked mean error over 8 mismatch samples and the corners need 11
+   full ``wake`` runs of 8 us, and the wake, dip and preload rows 7 more of 8 to 11 us. On this machine that is
+   over 30 minutes of CI with all eight cores busy. It stays open as ``ci_time``.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load

@@ -146,7 +146,7 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 |---|---|
 | `make` | Synthesises the sequencer into `build/`, writes the gm/ID and comparator delay tables and draws the first integrator (`build/layout/nyadel_int1.gds`) |
 | `make sim` | Runs the whole circuit at typical (the `wake` bench) and prints its figures |
-| `make test` | Runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator) |
+| `make test` | Builds the tables, and runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator), side by side |
 | `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
 | `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (1.5 CPU hours a case or more; over 2 hours on a loaded machine) |
 | `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
