@@ -321,7 +321,8 @@ CI time on a slower machine
 
    The rows themselves fix most of the load: the locked mean error over 8 mismatch samples and the corners need 11
    full ``wake`` runs of 8 us, and the wake, dip and preload rows 7 more of 8 to 11 us. On this machine that is
-   over 30 minutes of CI with all eight cores busy. It stays open as ``ci_time``.
+   over 30 minutes of CI with all eight cores busy. With the changes taken, the clean-clone CI run of commit 28e438d
+   took 3250 s, with 2684 s in the spec check and 555 s in the fault check. It stays open as ``ci_time``.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

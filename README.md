@@ -99,7 +99,7 @@ The sequencer's clock stops once READY is high.
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit 5166d5e on 2026-12-23 (69 minutes, with two long sine runs on the machine beside it, over the 30-minute budget; see `ci_time` in `signoff/pending`), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 28e438d on 2026-12-23 (54 minutes with nothing else on the machine, over the 30-minute budget; see `ci_time` in `signoff/pending`), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
 The first integrator is simulated from its drawn layout with extracted capacitance (marked extracted), and every other block from its schematic.
 Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
 
@@ -110,7 +110,7 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Time from enable to ready | at most 2 us | 1.470 us | slow | extracted int1 |
 | Integrator swing at ready over swing later | at most 1.05 | 1.000 | every corner | extracted int1 |
 | Active power | at most 3 mW | 1.43 mW | tt | extracted int1 |
-| Power-down current | at most 2 uA | 0.88 uA | fast, 85 C | extracted int1 |
+| Power-down current | at most 2 uA | 0.90 uA | fast, 85 C | extracted int1 |
 | Input-referred noise, 1 Hz to 200 kHz, 85 C (estimate from .noise) | at most 35 uV | 27.9 uV | slow | extracted |
 | First-integrator phase margin | at least 55 deg | 83.9 deg | fast | extracted |
 | First-integrator common-mode phase margin | at least 45 deg | 75.3 deg | fast | extracted |
