@@ -302,21 +302,22 @@ CI time on a slower machine
    1,410 s and ``powerdown`` 950 s. A ``wake`` run at tt now takes 360 s alone and 640 s with eight at once,
    against about 250 s under load before (see the note on whole-circuit runs over 5 CPU minutes). In a 3 us piece
    of it (11,500 time points, 55,000 iterations) device evaluation takes 70% of the time. The sequencer's 410
-   kit-cell transistors cost as much as the rest of the circuit, idle or not, because ``bypass=1`` only skips
-   iterations after the first at each time point: the same piece with RST and READY from ideal sources took 47%
-   less time to load. Tries on the 3 us piece:
+   kit-cell transistors cost about as much as the rest of the circuit, and ``bypass=1`` saves little on them once
+   they are idle: the same piece with RST and READY from ideal sources took 47% less time to load. Tries on the
+   3 us piece:
 
    - ``chgtol=1e-13`` took a third of the iterations off, but PORB was released 10 clocks late and then fell once,
      because the detector's nanoampere nodes lost their accuracy. Not taken.
    - A clock made of the hyperbolic tangent of a sine, with no breakpoints, halved the time points, but the solver
      stepped over each 200 ps edge in one step. Not taken.
-   - ``reltol=2e-3`` took 13% off and a 2 ns step limit 4% of the iterations. Not taken, since the mean error rows
-     sit within a few tenths of a percent of full scale.
+   - ``reltol=2e-3`` took 13% off and a 2 ns step limit 4% of the iterations. Not taken, since the mean error is
+     read to a few hundredths of a percent of full scale.
    - Huge pages for ngspice's heap (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) took 5% off with eight runs at once.
      Not taken, as a setting of the machine rather than of the project.
-   - ``trtol=10`` and ``bypass=1`` in ``por_ramps``, ``por_dips`` and ``powerdown``, as the other whole-circuit
-     decks have them, took 23% off each with the same verdicts. Taken. In the comparator's deck the same options
-     moved three samples' offsets by 0.25 to 1.25 mV, so that deck keeps its settings.
+   - ``trtol=10`` and ``bypass=1`` in ``por_ramps``, ``por_dips`` and ``powerdown``, as ``wake`` and the other
+     whole-circuit decks have them, took 23% off each with the same verdicts. Taken. In the comparator's deck KLU,
+     gear, ``trtol=10`` and ``bypass=1`` moved three samples' offsets by 0.25 to 1.25 mV, so that deck keeps its
+     settings.
    - ``make test`` now builds the tables and runs the unit tests and both configurations side by side.
 
    The rows themselves fix most of the load: the locked mean error over 8 mismatch samples and the corners need 11
