@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout picture figures sim sine crossings dips test pytest signoff clean
+.PHONY: all tables layout picture figures sim logic flow sine crossings dips test pytest signoff clean
 
 all: build/nyadel_seq.spice tables layout
 
@@ -43,6 +43,13 @@ figures: picture build/nyadel_seq.spice
 # whole circuit at typical
 sim: build/nyadel_seq.spice layout
 	$(SIGNOFF) sim signoff/nyadel.toml wake --corner tt --samples 0
+
+# the sequencer alone: Icarus bench and reset test, and the stock OpenROAD flow at slow and fast
+logic: build/nyadel_seq.v
+	$(PYTHON) -m nyadel.logic
+
+flow:
+	$(PYTHON) -m nyadel.flow
 
 # Long runs outside CI: a coherent sine on the whole circuit, and the blocks at crossed corners
 SINE_CORNERS ?= tt slow

@@ -325,6 +325,28 @@ CI time on a slower machine
    over 30 minutes of CI with all eight cores busy. With the changes taken, the clean-clone CI run of commit 28e438d
    took 3250 s, with 2684 s in the spec check and 555 s in the fault check. It stays open as ``ci_time``.
 
+Every sample of the reset test counted as unknown
+   The first reset test read 119 to 125 unknowns on every view, the RTL included, while RST and READY printed as 0
+   and 1. Icarus 13 returns 1 for ``$isunknown`` of a concatenation such as ``{rst, ready}``, whatever its bits. The
+   test now takes the XOR reduction of the two outputs and compares it with X, which gives 0 on the sequencer and
+   119 with the power-on reset left out of the flops' reset.
+
+Fault build stopped on an unused synchroniser stage
+   The first logic fault drove the counter from the synchroniser's first stage. Yosys then removed the second
+   stage and wrote ``assign sync[1] = 1'bx`` for its name, which the SPICE netlister refuses, so the fault's build
+   failed and caught nothing. The slip is now written as a designer would make it, a one-bit synchroniser, which
+   synthesises cleanly and gives 1856 mismatches on each view.
+
+Clock period handed to ABC in the wrong unit
+   Unless told otherwise, the stock flow copies the first ``-period`` of the SDC into ABC's delay target as it
+   stands. Our SDC is in nanoseconds and ABC reads picoseconds, so it would have mapped the sequencer for a 25 ps
+   clock. ``flow/config.mk`` sets ``ABC_CLOCK_PERIOD_IN_PS`` to 25000.
+
+Empty router and antenna reports on a clean run
+   A clean route leaves ``5_route_drc.rpt`` and the router's antenna log empty, so a run that never wrote them
+   would read as zero violations too. The flow bench counts the DRC markers against the router's last total of
+   violations, runs ``check_antennas`` again on the final database and fails where either line is missing.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load

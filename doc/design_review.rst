@@ -17,7 +17,7 @@ A case whose test is not built yet says so, and its key stands in ``signoff/pend
    * - The sequencer was reset only by EN. A supply ramp with EN already high leaves its six-bit count random, so RST is skipped in 24 of 64 states and READY is high from the first clock in 8 of 64.
      - Serious
      - ``nyadel_por`` holds the sequencer in reset until the supply is up, alongside EN low.
-     - ``porramp`` ramps VDD over 1 us with EN high and prints the clocks from the end of the ramp to READY, which the project's row ``por_ramp`` holds at 42 or more (71 to 90 at the three corners). The flops are not preset by ``.ic``, because no preset survives a supply that starts at zero. A dip to 0.7 V, where the flops do keep their count, is not caught (``por_brownout``). The Icarus case with EN high from time zero waits for the logic bench.
+     - ``porramp`` ramps VDD over 1 us with EN high and prints the clocks from the end of the ramp to READY, which the project's row ``por_ramp`` holds at 42 or more (71 to 90 at the three corners). The flops are not preset by ``.ic``, because no preset survives a supply that starts at zero. A dip to 0.7 V, where the flops do keep their count, is not caught (``por_brownout``). In the logic, the reset test of ``logic`` (row ``logic_reset``) starts the sequencer with EN high from time zero, every flop unknown and PORB low, and counts any unknown on RST or READY after PORB's release, on the gate-level netlist and on the RTL. The planted-slip test ``porb_ignored`` of ``tests/test_logic.py``, where only EN resets the flops, leaves RST and READY unknown to the end of that run.
    * - The SR latch drove DAC1 directly, so every DAC edge moved with the comparator's decision time, which grows as the log of one over its input. A model with one fixed delay would have printed 78 dB where the transistors give 53 to 66 dB.
      - Serious
      - A falling-edge kit flip-flop retimes the decision, which fixes the excess loop delay at half a period plus a constant driver delay. DAC2 and the loop coefficients are derived for that delay.
@@ -82,7 +82,7 @@ extracted from its layout.
    * - R11. "READY high while VDD is below 1.71 V" fails every legal design.
      - Serious
      - READY is counted against validity: it must fall within 4 clocks of PORB falling, stay low for at least 42 clocks after PORB rises, and the wake figures must hold once it rises. Dips have 100 ns edges.
-     - ``nyadel.por`` and its tests, used by ``por``, ``por_ramps``, ``por_dips`` and ``por_dip``.
+     - ``nyadel.por`` and its tests, used by ``por``, ``por_ramps``, ``por_dips`` and ``por_dip``. In the logic, ``logic`` (row ``logic_bench``) holds the sequencer to a reference model that resets RST and READY as soon as EN or PORB falls, with or without a clock, and raises READY on exactly the 59th clock edge after the release, over random EN and PORB sequences, runts and edges placed on the clock's.
    * - R12. Holding op-amp 1's second stage gains nothing, because its first-stage load gate (about 3 pF) charges from 3.3 uA at slow.
      - Serious
      - The load gate's feed is three times larger (XMNF six units against two, its diode three units).

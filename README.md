@@ -72,6 +72,22 @@ An enable at a supply below the trip releases the sequencer for 0.20 to 0.32 us,
 After the supply returns, the detector releases the sequencer 0.33 us later at tt and 0.5 us later at slow (the `por_dips` runs in CI), and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
 The sequencer's clock stops once READY is high.
 
+## The sequencer on its own
+
+The sequencer is checked apart from the circuit as well.
+The `logic` bench drives its gate-level netlist (`build/nyadel_seq.v` on the kit's Verilog cell models, read as functional with a unit delay in each flop) and its RTL in Icarus, each beside a reference model of the sequence written from its description.
+In the reference, RST and READY reset as soon as EN or PORB is low, with or without a clock, and once both are high RST falls on the 43rd rising clock edge after the edge that captures the release and READY rises on the 59th.
+A release within 0.5 ns of a clock edge may be captured on that edge or the next one, and from the capture on every event must fall on its exact edge, so a count that is one clock off is never excused.
+The stimulus comes from a fixed seed: random EN and PORB sequences with pulses from one clock to 900 clocks, runts of 2 to 20 ns, edges 1 ns, 0.2 ns and 10 ps before and after a clock edge and on it, a run that stays enabled for over 10,000 clocks while the clock stops and restarts, and wakes with the macro's own clock gate, which stops the clock at READY.
+The bench fails when it falls short of its stimulus (for example fewer than 30 releases near a clock edge), and `tests/test_logic.py` runs it on copies of the RTL with one slip each, every one of which it must catch.
+The reset test starts every flop unknown, with EN high from time zero and PORB released later, and again with EN rising after PORB, and counts each unknown on RST or READY after PORB's release.
+
+The `flow` bench takes the RTL through the stock OpenROAD flow on sky130hd (`flow/config.mk`, a 70 um square die), repairing at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate and 0.1 ns of hold margin.
+A short OpenSTA script of ours (`flow/final_checks.tcl`) then reads the routed design with the flow's extracted parasitics at both corners and prints each corner's worst setup and hold slack, and checks antennas again.
+The bench adds the router's DRC markers, the antenna violations and the final report's slew, capacitance, fanout, setup and hold violation counts into `violations`.
+EN and PORB are false paths, because they only reach the flops' resets and at their release every flop but the synchroniser's first stage already holds its reset value at D. RST and READY drive analog switches and carry a load but no output delay.
+Both corners use the flow's one extraction, with no separate minimum and maximum RC.
+
 ## Blocks
 
 | Cell | File | Contents |
@@ -83,7 +99,7 @@ The sequencer's clock stops once READY is high.
 | `nyadel_sum` | `ip/nyadel_sum.spice` | Feedforward resistors and DAC2 |
 | `nyadel_quant` | `ip/nyadel_quant.spice` | StrongARM comparator, SR latch, retiming flop, drivers |
 | `nyadel_por` | `ip/nyadel_por.spice` | Power-on reset for the sequencer: supply-level detector against VCM and an RC detector |
-| `nyadel_seq` | `rtl/nyadel_seq.sv` | Wake-up sequencer, synthesised into kit cells at build time |
+| `nyadel_seq` | `rtl/nyadel_seq.sv` | Wake-up sequencer, synthesised into kit cells at build time, with its Icarus benches in `benches/nyadel_seq_tb.sv` and `benches/nyadel_seq_reset_tb.sv` and its flow set-up in `flow/` |
 
 ## Ports
 
@@ -138,7 +154,7 @@ The coherent-sine runs and the crossed corners are outside CI and are recorded i
 
 ## Using it
 
-The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Yosys, Magic, the SKY130 PDK under `$PDK_ROOT` and the Python packages numpy, pytest and gdstk.
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Yosys, Magic, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the Python packages numpy, pytest and gdstk.
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 Items not met yet are listed in `signoff/pending`, and while any stands there no release is cut.
 
@@ -146,6 +162,8 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 |---|---|
 | `make` | Synthesises the sequencer into `build/`, writes the gm/ID and comparator delay tables and draws the first integrator (`build/layout/nyadel_int1.gds`) |
 | `make sim` | Runs the whole circuit at typical (the `wake` bench) and prints its figures |
+| `make logic` | Runs the sequencer's Icarus bench and reset test on its gate-level netlist and its RTL (`python3 -m nyadel.logic`) |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow and prints its slack and violations (`python3 -m nyadel.flow`, outputs in `build/flow/`) |
 | `make test` | Builds the tables, and runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator), side by side |
 | `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
 | `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (1.5 CPU hours a case or more; over 2 hours on a loaded machine) |
