@@ -347,6 +347,12 @@ Empty router and antenna reports on a clean run
    would read as zero violations too. The flow bench counts the DRC markers against the router's last total of
    violations, runs ``check_antennas`` again on the final database and fails where either line is missing.
 
+Stock flow under a parallel make
+   The first clean-clone CI run of the flow bench stopped at once with "No rule to make target 2_1_floorplan.sdc",
+   while the same bench had passed on its own. ``make test`` runs with ``-j 4``, and its job server reached the
+   flow's own make through MAKEFLAGS, which ran the flow's steps in parallel. The bench now drops MAKEFLAGS and the
+   other make variables from the flow's environment, so the flow runs serially, and ``make -j 4 flow`` passes.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load

@@ -149,8 +149,11 @@ def run_flow(work=WORK):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # Yosys's abc hangs under a long TMPDIR.
+    # Yosys's abc hangs under a long TMPDIR. A parallel make above us (make test) hands down its job
+    # server, and the stock flow's Makefile then fails to find its floorplan SDC, so it runs serially.
     environment = dict(os.environ, TMPDIR="/tmp")
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
     make = [
         "make", f"--file={flow_home / 'Makefile'}", "--no-print-directory",
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
