@@ -323,7 +323,8 @@ CI time on a slower machine
    The rows themselves fix most of the load: the locked mean error over 8 mismatch samples and the corners need 11
    full ``wake`` runs of 8 us, and the wake, dip and preload rows 7 more of 8 to 11 us. On this machine that is
    over 30 minutes of CI with all eight cores busy. With the changes taken, the clean-clone CI run of commit 28e438d
-   took 3250 s, with 2684 s in the spec check and 555 s in the fault check. It stays open as ``ci_time``.
+   took 3250 s, with 2684 s in the spec check and 555 s in the fault check. It stayed open as ``ci_time`` until the
+   run of commit 14e10c6 in the note on CI time with the sequencer's checks.
 
 Every sample of the reset test counted as unknown
    The first reset test read 119 to 125 unknowns on every view, the RTL included, while RST and READY printed as 0
@@ -352,6 +353,17 @@ Stock flow under a parallel make
    while the same bench had passed on its own. ``make test`` runs with ``-j 4``, and its job server reached the
    flow's own make through MAKEFLAGS, which ran the flow's steps in parallel. The bench now drops MAKEFLAGS and the
    other make variables from the flow's environment, so the flow runs serially, and ``make -j 4 flow`` passes.
+
+CI time with the sequencer's checks
+   ``.ci/run`` now prints the CPU time of every process that ``make test`` ran, from the shell's own count, beside
+   its wall time. The clean-clone CI run of commit 14e10c6 took 1423 s with nothing else on the machine and 136.4
+   CPU minutes in ``make test``, with 1012 s in the macro's spec check and 404 s in its fault check. Its runs, timed
+   from file dates, add up to 7,380 s, the longest being ``por_dip`` at slow (348 s) and ``wake`` at slow (316 s)
+   with eight runs at once. A ``wake`` run at slow alone took 221 CPU s. The logic bench took 3 s and the flow 79 s
+   in that run, and 3.4 and 73 CPU s alone, so together they stay well under 5 CPU minutes. The whole-circuit decks
+   and circuits were not changed since commit 28e438d, whose clean-clone run took 3250 s on an earlier session's
+   machine, so the CI time depends strongly on the machine that runs it. A machine with two cores would take
+   several times as long.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

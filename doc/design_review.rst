@@ -82,7 +82,7 @@ extracted from its layout.
    * - R11. "READY high while VDD is below 1.71 V" fails every legal design.
      - Serious
      - READY is counted against validity: it must fall within 4 clocks of PORB falling, stay low for at least 42 clocks after PORB rises, and the wake figures must hold once it rises. Dips have 100 ns edges.
-     - ``nyadel.por`` and its tests, used by ``por``, ``por_ramps``, ``por_dips`` and ``por_dip``. In the logic, ``logic`` (row ``logic_bench``) holds the sequencer to a reference model that resets RST and READY as soon as EN or PORB falls, with or without a clock, and raises READY on exactly the 59th clock edge after the release, over random EN and PORB sequences, runts and edges placed on the clock's.
+     - ``nyadel.por`` and its tests, used by ``por``, ``por_ramps``, ``por_dips`` and ``por_dip``. In the logic, ``logic`` (row ``logic_bench``) holds the sequencer to a reference model that resets RST and READY as soon as EN or PORB falls, with or without a clock, and raises READY on exactly the 59th clock edge counted from the one that captures the release, over random EN and PORB sequences, runts, and EN and PORB edges placed on and beside clock edges.
    * - R12. Holding op-amp 1's second stage gains nothing, because its first-stage load gate (about 3 pF) charges from 3.3 uA at slow.
      - Serious
      - The load gate's feed is three times larger (XMNF six units against two, its diode three units).

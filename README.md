@@ -76,7 +76,7 @@ The sequencer's clock stops once READY is high.
 
 The sequencer is checked apart from the circuit as well.
 The `logic` bench drives its gate-level netlist (`build/nyadel_seq.v` on the kit's Verilog cell models, read as functional with a unit delay in each flop) and its RTL in Icarus, each beside a reference model of the sequence written from its description.
-In the reference, RST and READY reset as soon as EN or PORB is low, with or without a clock, and once both are high RST falls on the 43rd rising clock edge after the edge that captures the release and READY rises on the 59th.
+In the reference, RST and READY reset as soon as EN or PORB is low, with or without a clock, and once both are high RST falls on the 43rd rising clock edge and READY rises on the 59th, counting the edge that captures the release as the first.
 A release within 0.5 ns of a clock edge may be captured on that edge or the next one, and from the capture on every event must fall on its exact edge, so a count that is one clock off is never excused.
 The stimulus comes from a fixed seed: random EN and PORB sequences with pulses from one clock to 900 clocks, runts of 2 to 20 ns, edges 1 ns, 0.2 ns and 10 ps before and after a clock edge and on it, a run that stays enabled for over 10,000 clocks while the clock stops and restarts, and wakes with the macro's own clock gate, which stops the clock at READY.
 The bench fails when it falls short of its stimulus (for example fewer than 30 releases near a clock edge), and `tests/test_logic.py` runs it on copies of the RTL with one slip each, every one of which it must catch.
@@ -115,7 +115,7 @@ Both corners use the flow's one extraction, with no separate minimum and maximum
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit 28e438d on 2026-12-23 (54 minutes with nothing else on the machine, over the 30-minute budget; see `ci_time` in `signoff/pending`), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 14e10c6 on 2026-12-24 (1423 s with nothing else on the machine, and 136 CPU minutes in `make test`), whose `signoff run signoff/nyadel.toml` ended `SIGNOFF OPEN` (every failing item is on the pending list).
 The first integrator is simulated from its drawn layout with extracted capacitance (marked extracted), and every other block from its schematic.
 Worst means the worst of the tt, slow and fast corners of the specification unless the row names one.
 
@@ -146,9 +146,14 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Power-on reset trip plus one step over 20 mismatch samples (project row) | at most 1.71 V | 1.706 V | slow | schematic |
 | Wrong READY on ramps and dips, and after a dip on the whole circuit (project rows) | 0 | 0 | every corner | schematic, extracted int1 |
 | Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.58 | slow | extracted int1 |
+| Sequencer against its reference model, 92,380 cycles and 436 releases on each view | 0 mismatches | 0 | no corner | gate-level netlist and RTL, Icarus |
+| Unknown RST or READY after PORB's release, EN high from time zero or rising after PORB | 0 | 0 | no corner | gate-level netlist and RTL, Icarus |
+| Sequencer's worst setup slack after the stock flow, 5% derate | at least 0 ns | 21.14 ns | slow Liberty | routed, extracted |
+| Sequencer's worst hold slack after the stock flow, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed, extracted |
+| Routing DRC, antenna, slew, capacitance, fanout, setup and hold violations | 0 | 0 | both Liberty corners | routed, extracted |
 
 The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.35 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
-The peak SNDR rows, the model's agreement with the transistors, the sequencer's logic bench and its OpenROAD flow are not built yet. They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
+The peak SNDR rows and the model's agreement with the transistors are not built yet. They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
 The mean error is only measured at +0.25 FS, and the noise figure is an estimate from `.noise`, because ngspice devices are silent in a transient.
 The coherent-sine runs and the crossed corners are outside CI and are recorded in `doc/long_runs.rst`.
 
