@@ -81,20 +81,28 @@ module nyadel_seq_tb;
         end
     end
 
-    // Sequence edge number of the latest clock edge, counting the capture edge as 1, for the
-    // early (bit 1) and late (bit 0) choice of capture edge.
-    function automatic integer edge_number(input integer late);
-        if (release_time - edge_before <= WINDOW)
-            edge_number = edges_after + 1 - late;
-        else if (edges_after >= 1 && first_after - release_time <= WINDOW)
-            edge_number = edges_after - late;
-        else
-            edge_number = edges_after;
+    // release just after an edge, or just before the first edge that follows it
+    function automatic after_edge;
+        after_edge = release_time - edge_before <= WINDOW;
+    endfunction
+
+    function automatic before_edge;
+        before_edge = edges_after >= 1 && first_after - release_time <= WINDOW;
     endfunction
 
     function automatic ambiguous;
-        ambiguous = (release_time - edge_before <= WINDOW)
-            || (edges_after >= 1 && first_after - release_time <= WINDOW);
+        ambiguous = after_edge() || before_edge();
+    endfunction
+
+    // Sequence edge number of the latest clock edge, counting the capture edge as 1, for the
+    // early (bit 1) and late (bit 0) choice of capture edge.
+    function automatic integer edge_number(input integer late);
+        if (after_edge())
+            edge_number = edges_after + 1 - late;
+        else if (before_edge())
+            edge_number = edges_after - late;
+        else
+            edge_number = edges_after;
     endfunction
 
     task automatic compare;
