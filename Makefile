@@ -56,14 +56,16 @@ SINE_CORNERS ?= tt slow
 CROSSINGS ?= ss_hot ff_cold tt_res_high tt_res_low
 CROSSING_BENCHES ?= bias loop1 loop2 assist comparator por por_ramps wake
 
+# Each record takes over an hour on one core, so every corner and amplitude runs at once.
 sine: build/nyadel_seq.spice layout
 	@mkdir -p build/sine
 	@for corner in $(SINE_CORNERS); do \
 		$(SIGNOFF) sim long/nyadel_long.toml sine --corner $$corner --samples 0 -j 2 \
 			--at amplitude_dbfs=-6,-12 --at cycles=4096 --at tone_bin=3 \
-			--out build/sine/$$corner > build/sine/$$corner.log 2>&1 || { cat build/sine/$$corner.log; exit 1; }; \
-		cat build/sine/$$corner.log; \
-	done
+			--out build/sine/$$corner > build/sine/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for corner in $(SINE_CORNERS); do cat build/sine/$$corner.log; done; exit $$failed
 
 # the whole circuit's return from the deeper dips, which CI runs on the logic alone
 DIP_CORNERS ?= tt slow fast

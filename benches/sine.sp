@@ -41,15 +41,22 @@ vcycles cycles 0 {cycles}
 
 .control
 set num_threads=1
-save v(clk) v(ready) v(dout) v(vdd) v(cycles)
+save v(clk) v(ready) v(dout) v(vdd) v(cycles) v(xdut.d)
++ v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
++ v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src)
 run
 let clk = v(clk)
 let ready = v(ready)
 let dout = v(dout)
 let vdd = v(vdd)
 let cycles = v(cycles)
+let d = v(xdut.d)
+let int1 = v(xdut.int1p) - v(xdut.int1n)
+let int2 = v(xdut.int2p) - v(xdut.int2n)
+let input = v(inp_src) - v(inn_src)
+let fullscale = v(vrefp_src) - v(vrefn_src)
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt clk ready dout vdd cycles
+wrdata sine.txt clk ready dout vdd cycles d int1 int2 input fullscale
 .endc
 .end
