@@ -11,8 +11,9 @@ rrefn vrefn_src vrefn 50
 rcm vcm_src vcm 50
 
 * input at +0.25 FS: 0.125 V differential
-vinp inp_src 0 {vcm + 0.25 * (vrefp - vrefn) / 2}
-vinn inn_src 0 {vcm - 0.25 * (vrefp - vrefn) / 2}
+.param share = 0.25
+vinp inp_src 0 {vcm + share * (vrefp - vrefn) / 2}
+vinn inn_src 0 {vcm - share * (vrefp - vrefn) / 2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 

@@ -365,10 +365,76 @@ CI time with the sequencer's checks
    machine, so the CI time depends strongly on the machine that runs it. A machine with two cores would take
    several times as long.
 
+Charge fit on the first transistor record
+   The first charge fit on a ``make sine`` record stopped with "int1 does not integrate against DAC1": int1 inverts,
+   so its differential output falls as the input rises, and the fit had taken a positive DAC weight for granted. It
+   now divides every term by the signed scale, which refers each one to the input whichever way int1 turns, and it
+   fails where the input and DAC1 act in the same direction. The input path's few ns of delay then left a
+   quadrature fundamental in the residual, which read as 0.02 to 0.04 of a full-scale clock of lasting step without
+   any charge lost. The fit takes the input's slope as one more column, and int1's mean over each clock in place of
+   its value at the clock's start for the leak, which brings the largest step to 0.003 to 0.006.
+
+Errors that give -80 dBc in the loop
+   The ideal loop of ``nyadel/loop.py``, stepped with one error at a time in ``nyadel/model.py`` (no jitter, 16384
+   clocks, tone at bin 12, -6 dBFS, seed 0), reaches -80 dBc of second harmonic with a per-transition error of
+   2.98e-4 of full scale times one clock period, and -80 dBc of third harmonic with a cubic term of 1.29e-3 (the
+   error per clock is that times the cube of the input share). The bare estimate c A^2 / 4 would give 1.59e-3; the
+   loop's own third harmonic, about -93 dBc, adds in phase to a positive cubic. ``model.error_for_harmonic`` finds
+   both, and ``tests/test_model.py`` holds the per-transition figures to those of the design review (-80, -69.5 and
+   -63 dBc at 3e-4, 1e-3 and 2e-3). The ``isi`` rows ``int1_hd2`` and ``int1_hd3`` hold int1's own residual
+   harmonics at -80 dBc.
+
+The isi bench against the loop
+   The ``isi`` bench drives int1, int2 and the summing network with the ideal loop's bits through the quantizer's own
+   retiming flop and drivers, with a 1 MOhm leak across each C1 and 300 kOhm across each C2 so that the open-loop
+   integrators do not wander off over 1024 clocks. At slow it reads 1.22e-3 of full scale times a clock per
+   transition, against 1.29e-3 in the charge fit of the ``make sine`` record at slow and -6 dBFS, and a cubic term of
+   5.5e-3 against 4.7e-3. Its residual's third harmonic (-70.1 dBc) lies within 0.2 dB of the record's, but its
+   second harmonic reads -68.4 dBc against -64.9 dBc, 3.5 dB apart, so it misses the 3 dB that was asked of it.
+   The coefficient agrees, so the gap lies in the pattern, not in int1. The bit pattern's transition density
+   carries a second harmonic that depends on the record: over 1024 clocks at bin 3 the ideal loop at the slow time
+   constants gives -69.2 dBc for 1e-3 per transition, against -68.7 dBc over the record's 4096 clocks, and at fast
+   only -79 dBc, while the model, which lets the error act on the loop, reads -70.6 dBc at fast for -1.15e-3.
+   At tt the bench reads 1.0e-4 per transition, where the record reads 6.7e-4, so the loop has something there
+   that the bench lacks. The bench's comparator sees a clean 50 mV, so its decision time, kickback and supply
+   current do not follow the summing node as in the loop, and the loop's DAC edges spread by 1.9 ps rms at tt
+   against 0.9 ps in the bench. That cause is not separated yet. The model takes the bench's figures, so at tt it
+   reads the second harmonic low (see ``doc/long_runs.rst``).
+
+A planted slip that moves the model
+   Three slips were planted in copies of the project, each moving a figure of the model, and none is caught by a row
+   that passes on the present design. Swapping the widths of the quantizer's D pass gate (0.42 and 1.3 um) moves
+   ``isi``'s per-transition term at fast from 2.0e-4 to -1.15e-3 of full scale times a clock, and a D output
+   inverter of size 1 instead of 4 moves it to -9.2e-4. The model at fast, from those ``isi`` runs with ideal
+   op-amps, then reads 69.5 and 70.4 dB of peak SNDR instead of 74.2 dB. But the rows that those figures reach,
+   ``sndr_slow``, ``int1_hd2`` and ``int1_hd3``, already miss on the present int1, and ``sndr_typ`` is a stretch
+   row that gates nothing. Drawing both DAC2 resistors 100 um short (``tests/faults/sum_dac2_short.patch``, DAC2
+   1.6 times too strong) leaves every mean in place and was aimed at the agreement's swing comparison, but at fast
+   it moves the swing mismatch only from 17.7 to 20.7%, too close to the 20% limit to be a catch. The ideal loop
+   with the direct path's weight 1.6 times larger predicts int2 peaks 35 to 75% higher, which the transistors do
+   not show; that difference is not understood yet. The fault stays open as ``fault_model``.
+
+Op-amp 2 near VDD at the isi bench's operating point
+   With EN high at the operating point, the first ``isi`` runs at slow found op-amp 2 in reset with both outputs
+   near 1.44 V, and the bench's 300 kOhm leak across C2 then held int2's virtual ground at VDD after the release.
+   The bench now raises EN a quarter period into the run, so the bias starts in the transient as on a wake, and
+   every corner starts cleanly. Whether op-amp 2 can reach that state without the leak, on a supply ramp with EN
+   already high, was not checked; ``por_ramps`` and ``por_dip`` run such ramps and dips on the whole circuit and
+   read no wrong state so far.
+
+Op-amp characterisation sweeps
+   A plain ``dc`` sweep of an op-amp in its integrator cell fails Newton at nearly every point, with the common-mode
+   loop as the trigger, and ngspice then falls back to an unsettled transient operating point. The ``opamp`` bench
+   holds each op-amp's output at a target with a servo on its inputs and solves each of 81 targets with its own
+   ``op``, then a 1 Hz AC run for the incremental gain, which the post checks against the slope between neighbouring
+   points. Op-amp 1's first-stage current is read from the output slope after input steps of 1 to 400 mV through a
+   reference Miller capacitor; against the device currents on the schematic it puts the 10% compression point 4 to
+   5% low.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
-   op-amp 1 has 58.5 dB of DC gain at tt and 56.5 dB at ff against 60 dB, because the 28.6 kOhm next-stage load
-   limits its second stage; its input pair needs 0.64 V of source-gate voltage at ss, 1.71 V and -40 C against 0.60 V;
+   op-amp 1 has 57.0 to 57.3 dB of DC gain at tt, slow and fast against 60 dB (the ``opamp`` bench on the drawn
+   cell), because the 28.6 kOhm next-stage load limits its second stage; its input pair needs 0.64 V of source-gate voltage at ss, 1.71 V and -40 C against 0.60 V;
    the assistant OTA's four 25 uA sources draw 0.18 mW at tt against 0.07 mW, the price of a step within 5% of
-   DAC1's at every corner; op-amp 2 has 45 to 54 dB of DC gain. R1's series gate, 580 Ohm at slow against 1% of R1,
+   DAC1's at every corner; op-amp 2 has 48.3 to 49.7 dB of DC gain. R1's series gate, 580 Ohm at slow against 1% of R1,
    no longer counts, because it sits at VCM and both paths carry one.

@@ -33,11 +33,11 @@ A case whose test is not built yet says so, and its key stands in ``signoff/pend
    * - The SNDR model is linear apart from the quantizer. At the slow corner near full scale op-amp 1 loses gain at its output peaks and the real loop distorts, and an assistant OTA of the wrong sign costs the op-amp 50 uA steps, yet a linear model sees neither.
      - Serious
      - The model must take, from block runs at its corner, output clipping, op-amp gain against output voltage, first-stage current against input, and the assistant current with its sign.
-     - Not built yet: the model is open as ``nyadel:spec:sndr_slow`` and ``model_nonlinear``.
+     - ``model`` takes each op-amp's input error against its output and its clipping levels from ``opamp``, int1's largest slope from op-amp 1's first-stage current, and int1's time constant, lag and charge errors from ``isi``, which runs the drawn int1 with its assistant, so a reversed assistant shows there (rows ``sndr_slow`` and ``sndr_typ``; ``tests/test_model.py`` shows clipping and finite gain lowering the SNDR).
    * - A second integrator held in reset (RST wired with the wrong polarity) leaves a first-order loop whose DC means are right, and a flat or clipped output gives a ratio of 1.0.
      - Serious
      - ``wake`` gives no ``swing_ratio`` when an output leaves 0.3 V to 1.4 V, and it prints ``swing_to_ideal``, each integrator's late-window peak over the ideal loop's peak for the same input. The project's row ``integrator_activity`` holds that above 0.4. The agreement bench must still compare each integrator's swing with the model's and give no figure beyond 20%.
-     - ``tests/test_wake.py``, and the planted fault ``int2_reset_on_enable`` (int2's reset tied to EN), which gives 0.024 at typical while every locked row still passes. The agreement part waits for the model (``agreement_swing``).
+     - ``tests/test_wake.py``, and the planted fault ``int2_reset_on_enable`` (int2's reset tied to EN), which gives 0.024 at typical while every locked row still passes. ``agreement`` compares each integrator's peak with the model's at three inputs and gives no ``agreement_pct`` (row ``model_agreement``) where one lies more than 20% outside the model's range (``tests/test_agreement.py``).
 
 Review of the first cut and of its fixes
 ----------------------------------------
@@ -97,3 +97,69 @@ extracted from its layout.
      - ``assist`` (rows ``assist_step``, 0.9 to 1.1, and ``assist_residual``, at most 0.25): 1.01, 1.05 and 0.95, and 0.22, 0.20 and 0.20, at tt, slow and fast, on the drawn cell. ``tests/test_assist.py`` reads a swapped assistant as -1.
 
 The minor findings: the assistant's step at every corner is now a row (R14); ``wake`` puts EN a quarter period after a clock edge; ``powerdown`` drops EN only after READY and checks it (row ``powerdown_from_conversion``); ``active_mw`` adds each source's power by its magnitude; the swing ratio floors each window's peak at the ideal loop's swing near the measured input, so it read 1.000 in runs that differed in the solver or the enable time, and 10.1 for a whole-circuit run preloaded near a rail (``preload``, row ``swing_preload``); the README states READY's timing against CLK; and the second wake is a bench of its own (``wake2``).
+
+Review of the drawn first integrator and of its fixes
+-----------------------------------------------------
+
+Once the first integrator was drawn and extracted, a reviewer read the netlists, benches and records and ran short
+simulations, and the fixes were reviewed once more (R15 to R26). A case whose fix is not built yet says so, and its
+key stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15. ``make sine`` at tt and -6 dBFS read 45.9 and 47.2 dB on two earlier commits, from one burst of about one clock's DAC charge.
+     - Serious on those commits
+     - Record the case on the present circuit, and find any later burst with int1's charge balance, which tells charge that went missing from the loop's own dynamics. Hold the DAC edge spread in every converting whole-circuit bench.
+     - ``make sine`` at tt and -6 dBFS on commit d385b8f reads 67.9 dB with no burst, and ``nyadel.charge`` (``tests/test_charge.py``) finds no lasting step above 0.003 of a full-scale clock in it (``doc/long_runs.rst``). The cause on the older commits was not found (``sine_tt_burst``). The DAC edge spread row is not built yet (``dac_edge_row``).
+   * - R16. At slow the supply floor sits on the power-on reset's falling trip, and int1's common mode is 49 to 53 mV off at 1.665 V with PORB held high.
+     - Serious
+     - A ``floor`` bench runs the whole circuit at slow with PORB forced high at the lowest falling trip the design allows, and the falling trip over mismatch stays at or above it. Headroom comes from op-amp 1.
+     - Not built yet (``floor_bench``).
+   * - R17. A power-down shorter than about 0.2 us gives the next wake only part of the bias kick.
+     - Moderate
+     - Recharge the kick capacitor quickly once EN falls; ``wake2`` adds 50 and 150 ns of power-down at slow with the common-mode and load-gate rows.
+     - Not built yet (``short_powerdown``).
+   * - R18. The drawn cell's P/N asymmetry raises the second harmonic at slow to -64 dBc.
+     - Serious
+     - Redraw int1 mirror-symmetric. Measure int1's charge error per DAC transition with a sine and the loop's own bits through the quantizer's drivers.
+     - ``isi`` (rows ``int1_hd2`` and ``int1_hd3``, -80 dBc) and the charge fit of every ``make sine`` record. At slow the bench reads 1.22e-3 of full scale times a clock per transition against 1.29e-3 in the record; its residual's second harmonic reads 3.5 dB below the record's. The redraw is not built yet (``int1_mirror_redraw``).
+   * - R19. The integrators' effective time constants move with op-amp 1's bandwidth as well as with the passives (1.16 and 1.49 of design at tt and slow).
+     - Moderate
+     - The model takes the time constants measured at each corner, and the SNDR row at slow judges them.
+     - ``model`` takes int1's and int2's time constants and int1's lag from ``isi`` at its corner (``sndr_slow``).
+   * - R20. Op-amp 1's current row stands as a tool item because the cell gives op-amp 1 no supply of its own.
+     - Minor
+     - Op-amp 1 gets its own supply pin inside int1, joined at the top level.
+     - Not built yet (``opamp1_supply_pin``); ``opamp1_load_gate_at_release`` stands in.
+   * - R21. The first fix for the supply floor targeted int2, while int1 is what fails.
+     - Serious
+     - The floor bench of R16, at the design's own lowest falling trip.
+     - With R16 (``floor_bench``).
+   * - R22. A zero-input transition bench cannot see the defect behind -64 dBc.
+     - Serious
+     - ``isi`` runs with a sine and the ideal loop's pattern through the quantizer's drivers, and must reproduce the record's charge fit at slow.
+     - ``isi``: at slow the per-transition term and the third harmonic match the record (1.22e-3 against 1.29e-3, -70.1 against -70.2 dBc); the second harmonic of its residual is 3.5 dB low, and at tt its per-transition term is 7 times smaller than the record's (``isi_against_record``, and the note "The isi bench against the loop").
+   * - R23. A band of 0.8 to 1.3 on the time constants cannot be met, because the passives alone span 0.761 to 1.271.
+     - Serious
+     - No band is set; the model's SNDR at slow judges the measured time constants.
+     - As R19.
+   * - R24. The short power-down cases held only figures that passed without the kick.
+     - Moderate
+     - The common-mode and load-gate rows on them, and the failing case first.
+     - With R17 (``short_powerdown``).
+   * - R25. The sequencer's digital view in the conversion runs was not taken.
+     - Moderate
+     - None. Co-simulation solved the starting state with the reset switches open, put ideal bridges between the power-on reset and the integrators, and would save about 16% of CI's simulation time, while the one sequencer failure seen so far showed only on transistors.
+     - No test; the sequencer stays in kit cells on transistors in every whole-circuit run.
+   * - R26. int1 adds a third harmonic at every corner, on its schematic too.
+     - Serious
+     - Locate it with bench-only variants of ``isi``, then reduce it in the circuit (a larger C1 with the weights rescaled, a wider linear range at op-amp 1's input, or a faster op-amp 1).
+     - ``isi`` (row ``int1_hd3``, -80 dBc at every corner) reads -72.9, -70.1 and -76.2 dBc at tt, slow and fast; the circuit change is not built yet.
+
+The minor findings: the ready time after a supply dip (2.06 to 2.08 us at slow) is for the datasheet, which is not written yet (``datasheet``), and the assistant's residual of 0.245 against 0.25 at tt with high passives is recorded in ``doc/long_runs.rst`` as the row's margin.

@@ -93,6 +93,30 @@ these figures carry quantization noise and distortion but no thermal noise.
      - 62.7 dB
      - -64.0 dBc
      - -71.4 dBc
+   * - commit d385b8f, first integrator extracted
+     - tt
+     - -6 dBFS
+     - 67.9 dB
+     - -74.6 dBc
+     - -72.8 dBc
+   * - commit d385b8f, first integrator extracted
+     - tt
+     - -12 dBFS
+     - 69.0 dB
+     - -82.0 dBc
+     - -74.3 dBc
+   * - commit d385b8f, first integrator extracted
+     - slow
+     - -6 dBFS
+     - 62.7 dB
+     - -64.5 dBc
+     - -70.5 dBc
+   * - commit d385b8f, first integrator extracted
+     - slow
+     - -12 dBFS
+     - 60.1 dB
+     - -67.1 dBc
+     - -75.7 dBc
 
 On the extracted first integrator the second harmonic at slow rose by 17 dB, to -63.8 dBc at -6 dBFS, and it sets
 the SNDR. Commit f4c7aff still had op-amp 2's 60 mV common-mode offset at slow; on commit 9c065fd, with op-amp 2
@@ -108,6 +132,10 @@ the loss at tt and -6 dBFS repeats. Its cause is not found (``sine_tt_burst``).
 
 The -12 dBFS cases of ``make sine`` on commit 64359f4 were stopped before they ended, to leave the machine to the
 CI run, and have no figures.
+
+The four records of commit d385b8f were made side by side, one process each, with the power-on reset as it is now.
+The record at tt and -6 dBFS reads 67.9 dB with no burst, where commits 9c065fd and 64359f4 read 45.9 and 47.2 dB.
+The power-on reset changed in between, and the cause of the burst on those commits was not found.
 
 With the first integrator on its schematic (commit d26bb11), the third harmonic at slow misses the project's goal of -80 dBc at -12 dBFS by 10 dB, and meets it at -6 dBFS
 only within 0.3 dB. It is not a static nonlinearity of the input path. With the input gate on the virtual-ground
@@ -136,6 +164,114 @@ ideal loop's own pattern harmonics within 2 to 8 dB of the goal at -12 dBFS. The
 Removing the mechanism needs the first integrator's RC product held near its design value at every corner (a
 trimmed or tracking C1) or an op-amp 1 fast enough that its virtual ground stays within a few millivolts, and
 the loop model will have to carry both. It stays open in ``signoff/pending`` as ``sine_hd3_slow``.
+int1's charge balance, below, later put the third harmonic of the extracted cell in an odd charge error of int1
+itself, which op-amp 1's handling of each DAC step sets (R26), so the coefficients are only part of it.
+
+int1's charge balance
+---------------------
+
+``make sine`` also saves both integrators' differential outputs, the DAC bit and the input, and ``nyadel.charge``
+fits int1's step over each clock (rising edge to rising edge) to the input's mean over that clock, the DAC1 level
+set within the clock and the two before it, and int1's own output. The fit's DAC weights add up to int1's step
+for one full scale over one clock, which sets the unit of every term. What the linear fit leaves is int1's charge
+error, referred to the input, and its components at two and three times the tone are the harmonics that int1's
+charge delivery adds to the bitstream. Two more terms then take up that error: a constant charge at every DAC1
+transition (``isi_per_transition``, in full scale times one clock period, positive when it acts as a positive
+input) and a term in the cube of the input (``int1_cubic``). A lasting step in the running sum of what is left
+would be charge that R1 or DAC1 did not deliver, the signature of the burst on the older commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (commit d385b8f)
+     - Per transition
+     - Cubic
+     - Residual HD2
+     - Residual HD3
+     - Left after both
+     - Lag
+     - int1 time constant
+     - Largest step
+   * - tt, -6 dBFS
+     - 6.7e-4
+     - 3.2e-3
+     - -75.3 dBc
+     - -73.7 dBc
+     - -89.8 / -96.6 dBc
+     - 0.178
+     - 1.183
+     - 0.012
+   * - tt, -12 dBFS
+     - 6.1e-4
+     - 7.5e-3
+     - -87.1 dBc
+     - -78.0 dBc
+     - -90.6 / -95.4 dBc
+     - 0.178
+     - 1.183
+     - 0.007
+   * - slow, -6 dBFS
+     - 1.28e-3
+     - 4.7e-3
+     - -64.9 dBc
+     - -70.2 dBc
+     - -82.3 / -93.1 dBc
+     - 0.241
+     - 1.519
+     - 0.016
+   * - slow, -12 dBFS
+     - 1.30e-3
+     - 5.2e-4
+     - -67.4 dBc
+     - -82.5 dBc
+     - -82.6 / -86.4 dBc
+     - 0.242
+     - 1.517
+     - 0.011
+
+In every record the residual's harmonics sit within 1 dB of the bitstream's at -6 dBFS, so int1's charge delivery
+sets the distortion, and the two terms remove it. The per-transition term is the second harmonic's source, about
+twice as large at slow as at tt, and the third harmonic follows the cubic term. At -12 dBFS the cube of the input
+is small and its coefficient is poorly fitted. The largest lasting step of the running sum is 0.016 of a
+full-scale clock, against 0.94 for the burst met before, so no charge went missing in these records.
+
+The model against the transistor sine
+-------------------------------------
+
+The ``model`` bench prints, beside its sweep, the same four cases as the records: 4096 clocks with the tone at bin 3,
+averaged over four records of different phase, from block runs at the corner on the same circuit (``signoff sim
+signoff/nyadel.toml model`` at slow and tt on the tree that followed commit d385b8f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - SNDR, transistors / model
+     - HD2, transistors / model
+     - HD3, transistors / model
+   * - slow, -6 dBFS
+     - 62.7 / 63.6 dB
+     - -64.5 / -65.3 dBc
+     - -70.5 / -72.8 dBc
+   * - slow, -12 dBFS
+     - 60.1 / 61.7 dB
+     - -67.1 / -65.8 dBc
+     - -75.7 / -76.4 dBc
+   * - tt, -6 dBFS
+     - 67.9 / 70.4 dB
+     - -74.6 / -79.2 dBc
+     - -72.8 / -72.8 dBc
+   * - tt, -12 dBFS
+     - 69.0 / 65.7 dB
+     - -82.0 / -78.5 dBc
+     - -74.3 / -78.8 dBc
+
+At slow every figure agrees within 1.6 dB. At tt the model's second harmonic at -6 dBFS is 4.6 dB low, because the
+``isi`` bench at tt reads a per-transition term of 1.0e-4 where the record's charge fit reads 6.7e-4 (see the
+design note "The isi bench against the loop"); with the record's own term the model reads 68.6 dB and -71.3 dBc.
+At -12 dBFS one record's figures scatter with the tone's phase: over 16 phases the model reads 62.2 to 68.5 dB,
+-82.1 to -73.3 dBc of second and -87.9 to -73.4 dBc of third harmonic, which holds the record's harmonics and sits
+0.5 dB below its SNDR. The tt difference stays open as ``isi_against_record``.
 
 Blocks at the crossed corners
 -----------------------------

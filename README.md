@@ -88,6 +88,37 @@ The bench adds the router's DRC markers, the antenna violations and the final re
 EN and PORB are false paths, because they only reach the flops' resets and at their release every flop but the synchroniser's first stage already holds its reset value at D. RST and READY drive analog switches and carry a load but no output delay.
 Both corners use the flow's one extraction, with no separate minimum and maximum RC.
 
+## Loop model
+
+The peak SNDR is judged on a model of the loop, because a transistor sine record long enough for it takes over an hour on one core.
+`nyadel/model.py` steps the loop one clock at a time in two pieces, before and after the DAC edge, with each piece solved exactly as `nyadel/loop.py` solves the ideal loop.
+Every figure it uses is measured at the same corner on the corner's own netlist, by block runs that the `model` bench makes before its sweep:
+
+| Model term | Block run |
+|---|---|
+| int1's and int2's time constants, int1's lag (the share of each DAC step's effect that arrives a clock late), the DAC edge after the sampling edge | `isi` |
+| DAC1's charge error at each transition, int1's odd error (cube of the input), input-referred offset | `isi` |
+| Each op-amp's input error against its output (finite gain) and its clipping levels | `opamp` |
+| int1's largest output slope, from op-amp 1's largest first-stage current over its small-signal gm and the loop's unity-gain frequency | `opamp`, `loop1` |
+| Input path's gain against the DAC path, and its static bow | `linearity` |
+| Comparator offset, and the input below which a decision misses the retiming edge | `comparator`, the delay table of `make tables` |
+| Input-referred noise, as a seeded random sequence | `noise` (an estimate from `.noise`) |
+| DAC edge jitter, 5 ps rms | fixed |
+
+The feedforward weights are the summing network's design ratios, which every corner moves together; the `agreement` bench holds the circuit to them through the integrators' swings.
+The assistant has no term of its own: its effect on int1's time constant, lag and charge errors is in what `isi` measures, because `isi` runs the drawn int1 with its assistant on the loop's own bits.
+The model sweeps a coherent sine from -40 dBFS into overload over 16384 clocks with a Hann window, averaging four records of different phase at each amplitude, and prints the peak SNDR and the harmonics at -6 dBFS.
+
+The `isi` bench runs int1, int2 and the summing network without the loop.
+The quantizer cell produces D and DB through its own retiming flop and drivers from a drive that holds each bit of the ideal loop's pattern for a -6 dBFS sine over 1024 clocks, computed at the corner's integrator time constants.
+Bench-only resistors across C1 and C2 keep the open-loop integrators from wandering.
+`nyadel/charge.py` fits int1's step over each clock to the input, the DAC levels around it and int1's own output, and what the fit leaves is int1's charge error, referred to the input.
+Its second and third harmonics against the tone are the bench's rows, and two more terms of the fit, a constant charge at each DAC transition and the cube of the input, are what the model takes.
+The same fit runs on every `make sine` record.
+
+The `agreement` bench runs the whole circuit on transistors at -0.4, 0 and +0.25 FS, three runs at once, and the model at the same inputs from its own block runs at that corner (with a 256-clock `isi` record, since the harmonics do not count there).
+It prints the worst difference of the sinc2 means over the 256 clocks after READY, and gives none where an integrator's peak over those clocks lies more than 20% outside the range of the model's peaks for inputs within 0.002 FS of the same input.
+
 ## Blocks
 
 | Cell | File | Contents |
@@ -152,8 +183,20 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Sequencer's worst hold slack after the stock flow, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed, extracted |
 | Routing DRC, antenna, slew, capacitance, fanout, setup and hold violations | 0 | 0 | both Liberty corners | routed, extracted |
 
+The rows of the loop model, its agreement and the `isi` bench came later, and their figures come from `signoff sim signoff/nyadel.toml BENCH --corner C` runs of the `model`, `agreement` and `isi` benches on the circuit of commit d385b8f, which is the circuit of this commit.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Peak SNDR in 200 kHz over an amplitude sweep | at least 68 dB | 63.9 dB at -6 dBFS (not met) | slow | model, from extracted int1 |
+| Peak SNDR at typical (stretch) | at least 74 dB | 70.3 dB at -6 dBFS (not met) | tt | model, from extracted int1 |
+| Model against transistors, worst sinc2 mean difference at -0.4, 0 and +0.25 FS | at most 0.5 %FS | 0.31 %FS | slow | model and extracted int1 |
+| Integrator peaks outside the model's range (no agreement figure beyond 20%) | at most 20% | 17.7% | fast | model and extracted int1 |
+| Second harmonic of int1's charge error at -6 dBFS (project row) | at most -80 dBc | -68.4 dBc (not met) | slow | extracted |
+| Third harmonic of int1's charge error at -6 dBFS (project row) | at most -80 dBc | -70.1 dBc (not met) | slow | extracted |
+
 The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.35 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
-The peak SNDR rows and the model's agreement with the transistors are not built yet. They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
+The peak SNDR at slow and int1's charge-error rows are not met. The model reads them from int1's own charge errors, about 1.2e-3 of full scale times a clock at each DAC1 transition and an odd error in the cube of the input, which the drawn cell's asymmetry and op-amp 1's handling of each DAC step set, and it agrees with the transistor sine records at slow within 1.6 dB (`doc/long_runs.rst`).
+They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
 The mean error is only measured at +0.25 FS, and the noise figure is an estimate from `.noise`, because ngspice devices are silent in a transient.
 The coherent-sine runs and the crossed corners are outside CI and are recorded in `doc/long_runs.rst`.
 
@@ -171,7 +214,7 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 | `make flow` | Takes the sequencer through the stock OpenROAD flow and prints its slack and violations (`python3 -m nyadel.flow`, outputs in `build/flow/`) |
 | `make test` | Builds the tables, and runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator), side by side |
 | `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
-| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow (1.5 CPU hours a case or more; over 2 hours on a loaded machine) |
+| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow, the four cases at once (80 to 95 CPU minutes a case), with the spectrum and int1's charge fit of each |
 | `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
 
 `signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`.
