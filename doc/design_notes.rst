@@ -391,10 +391,12 @@ The isi bench against the loop
    transition, against 1.29e-3 in the charge fit of the ``make sine`` record at slow and -6 dBFS, and a cubic term of
    5.5e-3 against 4.7e-3. Its residual's third harmonic (-70.1 dBc) lies within 0.2 dB of the record's, but its
    second harmonic reads -68.4 dBc against -64.9 dBc, 3.5 dB apart, so it misses the 3 dB that was asked of it.
-   The coefficient agrees, so the gap lies in the pattern, not in int1. The bit pattern's transition density
-   carries a second harmonic that depends on the record: over 1024 clocks at bin 3 the ideal loop at the slow time
-   constants gives -69.2 dBc for 1e-3 per transition, against -68.7 dBc over the record's 4096 clocks, and at fast
-   only -79 dBc, while the model, which lets the error act on the loop, reads -70.6 dBc at fast for -1.15e-3.
+   The coefficient agrees, so most of the gap lies in the bits, not in int1. A charge of 1e-3 at each transition
+   gives -69.2 dBc of second harmonic with the bench's bits (the ideal loop at the slow time constants, 1024 clocks
+   at bin 3) and -68.3 dBc with the record's own bits, and the record's residual carries 1.2 dB more than its
+   per-transition term explains. At fast the ideal loop's bits give only -79 dBc for 1e-3, while the model, which
+   lets the error act on the loop, reads -70.6 dBc at fast for -1.15e-3, so the bench's residual understates what a
+   per-transition error does in the loop there.
    At tt the bench reads 1.0e-4 per transition, where the record reads 6.7e-4, so the loop has something there
    that the bench lacks. The bench's comparator sees a clean 50 mV, so its decision time, kickback and supply
    current do not follow the summing node as in the loop, and the loop's DAC edges spread by 1.9 ps rms at tt
@@ -430,6 +432,16 @@ Op-amp characterisation sweeps
    points. Op-amp 1's first-stage current is read from the output slope after input steps of 1 to 400 mV through a
    reference Miller capacitor; against the device currents on the schematic it puts the 10% compression point 4 to
    5% low.
+
+CI time with the loop model
+   The clean-clone CI run of commit 282c207 took 2574 s, with 252.9 CPU minutes in ``make test`` against 136.4 on
+   commit 14e10c6: 2162 s in the macro's spec check and 406 s in its fault check. Each ``isi`` run simulates about
+   28 us of the extracted int1 with int2, the summing network and two quantizers, 540 to 700 CPU s alone, and it
+   runs three times for its rows, twice inside ``model`` and three times (256 clocks) inside ``agreement``, which also
+   runs three whole-circuit transients at each corner. The run is over the 30 minutes that CI aims at, and stays
+   listed as ``ci_time``. In the same run two unit tests of ``nyadel.parameters`` failed, because the delay table's
+   folder was bound as a default argument when the module loaded, so the tests' own folder was never read and the
+   clean clone's tables did not exist yet; the folder is now looked up at each call.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

@@ -39,13 +39,13 @@ def decision_scale(fullscale):
     return fullscale * SUM_CONDUCTANCES[0] / (k1 * sum(SUM_CONDUCTANCES))
 
 
-def late_input(process, table_dir=TABLES):
+def late_input(process, table_dir=None):
     """Comparator input (V) below which the decision misses the retiming edge, from the delay table.
 
     The delay grows as the log of one over the input, so the smallest inputs of the table are
     extended on that line.
     """
-    path = pathlib.Path(table_dir) / f"comparator_delay_{process}.csv"
+    path = pathlib.Path(TABLES if table_dir is None else table_dir) / f"comparator_delay_{process}.csv"
     if not path.exists():
         raise MeasurementError(f"{path} is missing; make tables writes it")
     try:

@@ -183,7 +183,7 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Sequencer's worst hold slack after the stock flow, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed, extracted |
 | Routing DRC, antenna, slew, capacitance, fanout, setup and hold violations | 0 | 0 | both Liberty corners | routed, extracted |
 
-The rows of the loop model, its agreement and the `isi` bench came later, and their figures come from `signoff sim signoff/nyadel.toml BENCH --corner C` runs of the `model`, `agreement` and `isi` benches on the circuit of commit d385b8f, which is the circuit of this commit.
+The rows of the loop model, its agreement and the `isi` bench came later. Their figures come from the clean-clone run of `.ci/run` on commit 282c207 (2574 s and 252.9 CPU minutes in `make test`, `SIGNOFF OPEN` with every failing item on the pending list, the faults 3 of 3), whose circuit is that of this commit. Two unit tests of that run failed on a default bound too early to a missing table, which the next commit mends.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
