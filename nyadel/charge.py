@@ -6,6 +6,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
 from nyadel import spectrum
+from nyadel.wake import cycle_means
 from nyadel.waveform import MeasurementError, crossings, read_table, report, value_at
 
 COLUMNS = ("time", "clk", "ready", "d", "int1", "input", "fullscale", "vdd", "cycles")
@@ -15,13 +16,6 @@ MIN_CORRELATION = 0.99
 
 # window either side of a clock when looking for a lasting step in the running sum
 STEP_WINDOW = 32
-
-
-def cycle_means(time, value, edges):
-    """Average of value over each interval between successive edges."""
-    steps = np.diff(time) * (value[1:] + value[:-1]) / 2
-    integral = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.diff(np.interp(edges, time, integral)) / np.diff(edges)
 
 
 def clock_record(columns, settle=SETTLE_CYCLES):
