@@ -81,8 +81,10 @@ cw_ib1 ib1 0 20f
 cw_ib2 ib2 0 20f
 cdout dout 0 20f
 
-* Gear and KLU as in the whole-circuit sine record, whose charge fit this bench must reproduce
-.option klu method=gear trtol=10
+* Gear and KLU as in the whole-circuit decks. trtol=10 there places each D edge to within about
+* 9 ps, a rise against a fall, which is 3.6e-4 of a full-scale clock per DAC1 transition against
+* the 3e-4 that gives -80 dBc; trtol=1 puts the rise and the fall within 0.3 ps of each other at tt
+.option klu method=gear trtol=1
 
 .control
 set num_threads=1

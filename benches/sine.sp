@@ -36,7 +36,9 @@ cready ready 0 20f
 * record length for the post-processing
 vcycles cycles 0 {cycles}
 
-.option klu method=gear trtol=10
+* trtol=1: at trtol=10 the solver places D's rise and fall up to 9 ps apart, 3.6e-4 of a full-scale
+* clock per DAC1 transition (design note "D edges placed by the solver's truncation tolerance")
+.option klu method=gear trtol=1
 .tran 100p {stop} 0 1n
 
 .control

@@ -397,24 +397,64 @@ The isi bench against the loop
    per-transition term explains. At fast the ideal loop's bits give only -79 dBc for 1e-3, while the model, which
    lets the error act on the loop, reads -70.6 dBc at fast for -1.15e-3, so the bench's residual understates what a
    per-transition error does in the loop there.
-   At tt the bench reads 1.0e-4 per transition, where the record reads 6.7e-4, so the loop has something there
-   that the bench lacks. The bench's comparator sees a clean 50 mV, so its decision time, kickback and supply
-   current do not follow the summing node as in the loop, and the loop's DAC edges spread by 1.9 ps rms at tt
-   against 0.9 ps in the bench. That cause is not separated yet. The model takes the bench's figures, so at tt it
-   reads the second harmonic low (see ``doc/long_runs.rst``).
+   At tt the bench read 1.0e-4 per transition, where the record reads 6.7e-4. The cause is the solver's, next note.
+
+D edges placed by the solver's truncation tolerance
+   At trtol=10, which every whole-circuit deck and the first ``isi`` bench used, a D edge lands within about 9 ps of
+   where a tighter tolerance puts it, and the error depends on the circuit around the quantizer. In the ``make sine``
+   records and the ``agreement`` bench's whole-circuit runs at tt, D rose 9.0 ps later after the falling clock than
+   it fell (826.7 against 817.8 ps); in the ``isi`` bench it rose 7.6 ps earlier (809.6 against 817.1 ps). A rise
+   late by t against the fall is t over the clock period of full scale times a clock at each transition, so those
+   9 ps are 3.6e-4 per transition against the 2.98e-4 that gives -80 dBc, and the 17 ps between the two benches is
+   the gap between the record's 6.7e-4 and the bench's 1.0e-4. At trtol=1 the whole circuit at tt and 0 FS puts D's
+   rise and fall 0.3 ps apart and its sinc2 mean moves from 0.00073 to 0.0000, and ``isi`` at tt puts them 0.3 ps
+   apart and reads 2.9e-4 per transition, -83.4 dBc of second harmonic and -73.0 dBc of third (against 1.0e-4,
+   -84.1 and -72.9 at trtol=10). The record's 6.7e-4 less its 3.6e-4 of solver error is 3.1e-4, which matches. The
+   comparator's input is not the cause: ``isi`` with its drive cut from 50 mV to 1 mV moves D's rise by 1 ps.
+   (Runs after commit 6c60952: the ``agreement`` bench's wake deck at 0 FS and tt, rerun at trtol=1; ``isi`` at tt at
+   both tolerances, and 160-clock copies of it.) ``isi`` and ``make sine`` now run at trtol=1, which took 2.1 times
+   the time of trtol=10 on the 160-clock ``isi`` copy (236 against 111 s) and about twice on the wake deck; the records in ``doc/long_runs.rst`` were made at trtol=10. The other whole-circuit decks stay
+   at trtol=10, because their rows (means within 2% of full scale, swings, start-up) are not moved by 9 ps.
+   At trtol=1 ``isi`` still puts the crossing of D and DB 7.4 and 8.5 ps later on a rise than on a fall at slow
+   and fast (2.1 ps at tt), about 3e-4 of a full-scale clock per transition, as large as the whole -80 dBc budget:
+   the quantizer's pass gate and inverter balance the two edges at tt only. It is listed as ``dac_edge_skew``. The
+   same runs read 1.03e-3 per transition at slow and 2.3e-4 at fast, -68.8 and -87.6 dBc of second harmonic, and
+   -72.5 and -75.4 dBc of third (``isi`` at fast, and the ``model`` bench's own ``isi`` run at slow).
 
 A planted slip that moves the model
-   Three slips were planted in copies of the project, each moving a figure of the model, and none is caught by a row
+   Four slips were planted in copies of the project, each moving a figure of the model, and none is caught by a row
    that passes on the present design. Swapping the widths of the quantizer's D pass gate (0.42 and 1.3 um) moves
    ``isi``'s per-transition term at fast from 2.0e-4 to -1.15e-3 of full scale times a clock, and a D output
    inverter of size 1 instead of 4 moves it to -9.2e-4. The model at fast, from those ``isi`` runs with ideal
    op-amps, then reads 69.5 and 70.4 dB of peak SNDR instead of 74.2 dB. But the rows that those figures reach,
    ``sndr_slow``, ``int1_hd2`` and ``int1_hd3``, already miss on the present int1, and ``sndr_typ`` is a stretch
    row that gates nothing. Drawing both DAC2 resistors 100 um short (``tests/faults/sum_dac2_short.patch``, DAC2
-   1.6 times too strong) leaves every mean in place and was aimed at the agreement's swing comparison, but at fast
-   it moves the swing mismatch only from 17.7 to 20.7%, too close to the 20% limit to be a catch. The ideal loop
-   with the direct path's weight 1.6 times larger predicts int2 peaks 35 to 75% higher, which the transistors do
-   not show; that difference is not understood yet. The fault stays open as ``fault_model``.
+   1.6 times too strong) moved the agreement's swing mismatch at fast from 17.7 to 20.7% while the model still took
+   the summing network's design ratios. Since the model takes the weights from the ``sum`` block run (next note),
+   the same slip moves the model's int2 peaks at 0 FS from 0.14 to 0.20 V up to 0.25 to 0.28 V, and ``agreement``
+   at fast reads 0.036 %FS with a swing mismatch of 9.4% (``signoff sim`` of the agreement bench on a patched copy
+   of the working tree, after commit 6c60952): the model follows the slip, so the agreement has nothing to catch.
+   The fourth slip fed the DAC drivers from the SR latch instead of the retiming flop. The DAC edge then follows the
+   comparator's decision about 0.5 ns after the sampling edge, the charge fit reads int1's lag as -0.29 at tt and
+   -0.33 at fast, outside the model's range, and the ``agreement`` command fails at both corners: a failed run, not
+   a catch.
+   A model that takes every term from block runs follows any slip that those runs see, so ``agreement`` catches
+   only what the block runs miss. The rows that catch a slip which moves the model are then the model's and
+   ``isi``'s own, ``sndr_slow``, ``int1_hd2`` and ``int1_hd3``, and each misses on the present int1 (R18, R26).
+   The D pass-gate swap at fast, for one, gives -68 dBc of second harmonic by the -80 dBc figure above, 12 dB over
+   ``int1_hd2``'s limit, once that row passes clean. The fault stays open as ``fault_model``.
+
+The model's input gain and summing weights
+   The model first took the input path's gain against DAC1 from ``linearity``'s static sweep, 1.000 at every
+   corner, while the whole circuit's sinc2 means at -0.4 and +0.25 FS give 0.996, 0.994 and 0.997 at tt, slow and
+   fast (CI run of commit fdf4bd1). The charge fit of ``isi`` reads 0.994, 0.991 and 0.995, because it takes DAC1's
+   charge as the quantizer's drivers and DAC1's switches deliver it. With the fit's gain, ``agreement`` at tt moves
+   from 0.230 to 0.085 %FS (``signoff sim`` of the agreement bench at tt, after commit 6c60952), and the same
+   parameters of that CI run give 0.085 and 0.061 %FS at slow and fast in place of 0.315 and 0.097. The feedforward
+   weights were the summing network's design ratios in the model's code; the ``sum`` block run now solves the
+   summing cell at DC at the corner (0.3672, 0.4619 and 0.1709 of a volt per volt for int1, int2 and DAC2 at tt,
+   against 0.3672, 0.4619 and 0.1708 from the drawn resistances), and the model scales its int2 and DAC2 coefficients
+   by the measured ratios.
 
 Op-amp 2 near VDD at the isi bench's operating point
    With EN high at the operating point, the first ``isi`` runs at slow found op-amp 2 in reset with both outputs

@@ -128,7 +128,7 @@ key stands in ``signoff/pending``.
    * - R18. The drawn cell's P/N asymmetry raises the second harmonic at slow to -64 dBc.
      - Serious
      - Redraw int1 mirror-symmetric. Measure int1's charge error per DAC transition with a sine and the loop's own bits through the quantizer's drivers.
-     - ``isi`` (rows ``int1_hd2`` and ``int1_hd3``, -80 dBc) and the charge fit of every ``make sine`` record. At slow the bench reads 1.22e-3 of full scale times a clock per transition against 1.29e-3 in the record; its residual's second harmonic reads 3.5 dB below the record's. The redraw is not built yet (``int1_mirror_redraw``).
+     - ``isi`` (rows ``int1_hd2`` and ``int1_hd3``, -80 dBc) and the charge fit of every ``make sine`` record. At slow the bench, at trtol=1, reads 1.03e-3 of full scale times a clock per transition against 1.29e-3 in the record, which ran at trtol=10; about 3e-4 of it is the D drivers' 7.4 ps of rise-against-fall skew (``dac_edge_skew``). The redraw is not built yet (``int1_mirror_redraw``).
    * - R19. The integrators' effective time constants move with op-amp 1's bandwidth as well as with the passives (1.16 and 1.49 of design at tt and slow).
      - Moderate
      - The model takes the time constants measured at each corner, and the SNDR row at slow judges them.
@@ -144,7 +144,7 @@ key stands in ``signoff/pending``.
    * - R22. A zero-input transition bench cannot see the defect behind -64 dBc.
      - Serious
      - ``isi`` runs with a sine and the ideal loop's pattern through the quantizer's drivers, and must reproduce the record's charge fit at slow.
-     - ``isi``: at slow the per-transition term and the third harmonic match the record (1.22e-3 against 1.29e-3, -70.1 against -70.2 dBc); the second harmonic of its residual is 3.5 dB low, and at tt its per-transition term is 7 times smaller than the record's (``isi_against_record``, and the note "The isi bench against the loop").
+     - ``isi``: at trtol=10 the per-transition term and the third harmonic at slow matched the record (1.22e-3 against 1.29e-3, -70.1 against -70.2 dBc), the second harmonic of its residual was 3.5 dB low, and at tt its per-transition term was 7 times smaller than the record's. That tt gap is the solver's placing of D's edges at trtol=10 (the note "D edges placed by the solver's truncation tolerance"); ``isi`` now runs at trtol=1, and the comparison waits for records at trtol=1 (``isi_against_record``).
    * - R23. A band of 0.8 to 1.3 on the time constants cannot be met, because the passives alone span 0.761 to 1.271.
      - Serious
      - No band is set; the model's SNDR at slow judges the measured time constants.

@@ -271,7 +271,40 @@ At slow every figure agrees within 1.6 dB. At tt the model's second harmonic at 
 design note "The isi bench against the loop"); with the record's own term the model reads 68.6 dB and -71.3 dBc.
 At -12 dBFS one record's figures scatter with the tone's phase: over 16 phases the model reads 62.2 to 68.5 dB,
 -82.1 to -73.3 dBc of second and -87.9 to -73.4 dBc of third harmonic, which holds the record's harmonics and sits
-0.5 dB below its SNDR. The tt difference stays open as ``isi_against_record``.
+0.5 dB below its SNDR.
+
+The tt gap was the solver's: every deck above ran at trtol=10, which places D's rise against its fall 9 ps off in
+the whole circuit and 8 ps the other way in ``isi`` (design note "D edges placed by the solver's truncation
+tolerance"). With ``isi`` at trtol=1 and the model's input gain and summing weights from block runs, the model reads
+(``signoff sim signoff/nyadel.toml model`` at slow and tt on the tree that followed commit 6c60952):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - SNDR, transistors (trtol=10) / model
+     - HD2, transistors (trtol=10) / model
+     - HD3, transistors (trtol=10) / model
+   * - slow, -6 dBFS
+     - 62.7 / 64.5 dB
+     - -64.5 / -66.8 dBc
+     - -70.5 / -74.7 dBc
+   * - slow, -12 dBFS
+     - 60.1 / 61.1 dB
+     - -67.1 / -66.7 dBc
+     - -75.7 / -75.7 dBc
+   * - tt, -6 dBFS
+     - 67.9 / 69.8 dB
+     - -74.6 / -76.3 dBc
+     - -72.8 / -73.0 dBc
+   * - tt, -12 dBFS
+     - 69.0 / 66.2 dB
+     - -82.0 / -75.7 dBc
+     - -74.3 / -78.8 dBc
+
+The records carry the solver's 3.6e-4 of a full-scale clock per transition, so the two columns are no longer taken
+at the same accuracy, and the comparison waits for records at trtol=1 (``make sine`` now runs there). It stays
+open as ``isi_against_record``.
 
 Blocks at the crossed corners
 -----------------------------

@@ -91,6 +91,8 @@ class Parameters:
     clip1: tuple = NO_LIMIT          # differential output V, (low, high)
     clip2: tuple = NO_LIMIT          # differential output V, (low, high)
     slew1: float = math.inf          # full-scale shares per clock
+    int2_weight: float = 1.0         # int2's summing weight over int1's, against the design's ratio
+    dac2_weight: float = 1.0         # DAC2's summing weight over int1's, against the design's ratio
     comparator_offset: float = 0.0   # decision units
     late_input: float = 0.0          # decision units
     noise: float = 0.0               # input-referred rms full-scale share per clock
@@ -114,6 +116,8 @@ class Parameters:
             "clip1": _limits("clip1", self.clip1),
             "clip2": _limits("clip2", self.clip2),
             "slew1": _number("slew1", self.slew1, 0, math.inf, low_open=True, infinite=True),
+            "int2_weight": _number("int2_weight", self.int2_weight, 0, 10, low_open=True),
+            "dac2_weight": _number("dac2_weight", self.dac2_weight, 0, 10),
             "comparator_offset": _number("comparator_offset", self.comparator_offset, -1, 1),
             "late_input": _number("late_input", self.late_input, 0, 1),
             "noise": _number("noise", self.noise, 0, 0.5),
@@ -213,6 +217,8 @@ def simulate(inputs, parameters=None, seed=0):
         raise ParameterError("an input is not finite")
 
     k0, k1, k2 = coefficients()
+    # the summing cell's own weights, each against int1's as the design sets them
+    k0, k2 = k0 * p.dac2_weight, k2 * p.int2_weight
     count = len(inputs)
     noise_stream, jitter_stream = (np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(2))
     drive = (p.input_gain * (inputs + p.input_cubic * inputs ** 3) + p.cubic * inputs ** 3 + p.offset
@@ -430,7 +436,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name in ("tau1", "tau2", "lag", "delay", "input_gain", "input_cubic", "offset", "per_transition",
-                 "cubic", "slew1", "comparator_offset", "late_input", "noise", "jitter"):
+                 "cubic", "slew1", "int2_weight", "dac2_weight", "comparator_offset", "late_input", "noise", "jitter"):
         print(f"model_{name} = {getattr(values, name):.6g}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -18,25 +18,38 @@ JITTER_S = 5e-12
 # retiming edge after the sampling edge, less the flop's setup time
 DECISION_WINDOW_S = 0.5 / CLOCK_HZ - 0.3e-9
 
-# summing network conductances per side (S), from nyadel_sum's resistors; the corner moves all
-# of them together, so only their ratios and the summing node's scale matter here
-SUM_CONDUCTANCES = (1 / 40.0e3, 1 / 31.8e3, 1 / 85.0e3)
-
 BLOCKS = (
     ("opamp", "benches/opamp.sp", None, "nyadel.opamp"),
     ("linearity", "benches/linearity.sp", None, "nyadel.linearity"),
     ("comparator", "benches/comparator.sp", None, None),
     ("noise", "benches/noise.sp", None, None),
     ("loop1", "benches/loop1.sp", None, "nyadel.loopgain"),
+    ("sum", "benches/sum.sp", None, None),
 )
 
 TABLES = pathlib.Path(__file__).resolve().parent.parent / "build" / "tables"
 
 
-def decision_scale(fullscale):
-    """Differential volts at the comparator per unit of the loop's decision k1 x1 + k2 x2 - k0 bit."""
+def decision_scale(fullscale, int1_weight):
+    """Differential volts at the comparator per unit of the loop's decision k1 x1 + k2 x2 - k0 bit.
+
+    int1's output is fullscale x1 volts, and the summing cell passes int1_weight of it.
+    """
     k0, k1, k2 = loop.coefficients()
-    return fullscale * SUM_CONDUCTANCES[0] / (k1 * sum(SUM_CONDUCTANCES))
+    return fullscale * int1_weight / k1
+
+
+def summing_weights(int1, int2, dac2):
+    """int2's and DAC2's weights over int1's, each against the ratio the loop's design asks.
+
+    The loop's decision is k1 x1 + k2 x2 - k0 bit, with int1 at fullscale x1 volts, int2 at
+    fullscale x2 / TAU2 and DAC2 at fullscale times the bit, so the summing cell must pass int2 at
+    k2 TAU2 / k1 and DAC2 at k0 / k1 of int1's weight.
+    """
+    if min(int1, int2) <= 0 or dac2 < 0:
+        raise MeasurementError(f"the summing weights {int1:.4g}, {int2:.4g}, {dac2:.4g} are not those of a summing node")
+    k0, k1, k2 = loop.coefficients()
+    return (int2 / int1) / (k2 * loop.TAU2 / k1), (dac2 / int1) / (k0 / k1)
 
 
 def late_input(process, table_dir=None):
@@ -121,16 +134,20 @@ def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES):
 def build(folder, figures, process, fullscale):
     """model.Parameters from the block figures, with the tables that the block runs left in folder."""
     folder = pathlib.Path(folder)
-    tau1, tau2, lag, delay, transition, cubic, offset = blocks.require(figures, "isi", (
+    # the input's gain over DAC1's is the charge fit's, which holds the DAC's charge as the
+    # quantizer's drivers deliver it; linearity's static ratio read 0.4 to 0.6% high (see the design notes)
+    tau1, tau2, lag, delay, transition, cubic, offset, input_gain = blocks.require(figures, "isi", (
         "int1_tau_cycles", "int2_tau_cycles", "int1_lag", "loop_delay_cycles", "isi_per_transition",
-        "int1_cubic", "int1_offset"))
-    (input_gain,) = blocks.require(figures, "linearity", ("input_gain_vs_dac",))
+        "int1_cubic", "int1_offset", "int1_input_gain"))
+    int1_weight, int2_weight, dac2_weight = blocks.require(figures, "sum", (
+        "sum_int1_weight", "sum_int2_weight", "sum_dac2_weight"))
+    int2_weight, dac2_weight = summing_weights(int1_weight, int2_weight, dac2_weight)
     (offset_mv,) = blocks.require(figures, "comparator", ("offset_mv",))
     (noise_uv,) = blocks.require(figures, "noise", ("input_noise_uv",))
     (unity_mhz,) = blocks.require(figures, "loop1", ("unity_mhz",))
     curves = opamp_curves(folder, figures)
 
-    scale = decision_scale(fullscale)
+    scale = decision_scale(fullscale, int1_weight)
     density = noise_uv * 1e-6 / math.sqrt(BAND_HZ)
     slew = 2 * math.pi * unity_mhz * 1e6 * curves["input_range_v"] / CLOCK_HZ / fullscale
     values = model.Parameters(
@@ -138,7 +155,7 @@ def build(folder, figures, process, fullscale):
         input_gain=input_gain, input_cubic=input_cubic(folder),
         offset=offset, per_transition=transition, cubic=cubic,
         vx1=curves["vx1"], vx2=curves["vx2"], clip1=curves["clip1"], clip2=curves["clip2"],
-        slew1=slew, comparator_offset=offset_mv * 1e-3 / scale,
+        slew1=slew, int2_weight=int2_weight, dac2_weight=dac2_weight, comparator_offset=offset_mv * 1e-3 / scale,
         late_input=late_input(process) / scale,
         noise=density * math.sqrt(CLOCK_HZ / 2) / fullscale, jitter=JITTER_S * CLOCK_HZ,
         fullscale=fullscale)

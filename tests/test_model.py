@@ -311,6 +311,27 @@ def test_input_gain_scales_the_tone():
     assert figures["signal_dbfs"] == pytest.approx(-6 + 20 * np.log10(1.1), abs=0.05)
 
 
+# summing weights
+
+@pytest.mark.parametrize("int2, dac2", [(1.0, 1.6), (1.6, 1.0), (0.7, 1.2)])
+def test_summing_weights_scale_their_own_coefficient(monkeypatch, int2, dac2):
+    inputs = 0.3 * np.sin(2 * np.pi * np.arange(2048) / 512)
+    bits, samples = model.simulate(inputs, model.IDEAL.replace(int2_weight=int2, dac2_weight=dac2))
+    k0, k1, k2 = loop.coefficients()
+    monkeypatch.setattr(model, "coefficients", lambda: (k0 * dac2, k1, k2 * int2))
+    expected_bits, expected_samples = model.simulate(inputs, model.IDEAL)
+    np.testing.assert_array_equal(bits, expected_bits)
+    np.testing.assert_allclose(samples, expected_samples)
+
+
+def test_a_stronger_dac2_needs_a_larger_int2():
+    # DAC2 outweighs the integrators by more, so int2 must swing further to turn the decision
+    inputs = np.full(2304, 0.25)
+    _, plain = model.simulate(inputs, model.IDEAL)
+    _, strong = model.simulate(inputs, model.IDEAL.replace(dac2_weight=1.6))
+    assert np.abs(strong[256:, :, 1]).max() > 1.2 * np.abs(plain[256:, :, 1]).max()
+
+
 # sweeps
 
 def test_ideal_sweep_peaks_below_full_scale_and_overloads():
@@ -351,6 +372,7 @@ def test_slow_time_constants_cost_sndr():
     {"clip1": (0.3, -0.3)}, {"clip2": (0.0, 0.5)}, {"clip1": None}, {"slew1": 0.0}, {"slew1": -1.0},
     {"late_input": -1e-3}, {"noise": -1e-3}, {"jitter": -1e-4}, {"jitter": 0.02},
     {"delay": 0.02, "jitter": 0.005}, {"fullscale": 0.0}, {"comparator_offset": float("nan")},
+    {"int2_weight": 0.0}, {"dac2_weight": -0.1}, {"int2_weight": float("nan")},
 ])
 def test_bad_parameters_are_refused(changes):
     with pytest.raises(model.ParameterError):

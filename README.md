@@ -97,21 +97,24 @@ Every figure it uses is measured at the same corner on the corner's own netlist,
 | Model term | Block run |
 |---|---|
 | int1's and int2's time constants, int1's lag (the share of each DAC step's effect that arrives a clock late), the DAC edge after the sampling edge | `isi` |
-| DAC1's charge error at each transition, int1's odd error (cube of the input), input-referred offset | `isi` |
+| DAC1's charge error at each transition, int1's odd error (cube of the input), input-referred offset, the input's gain against DAC1 | `isi` |
 | Each op-amp's input error against its output (finite gain) and its clipping levels | `opamp` |
 | int1's largest output slope, from op-amp 1's largest first-stage current over its small-signal gm and the loop's unity-gain frequency | `opamp`, `loop1` |
-| Input path's gain against the DAC path, and its static bow | `linearity` |
+| Input path's static bow | `linearity` |
+| int1's, int2's and DAC2's weights at the summing node, DAC2 with its switches | `sum` |
 | Comparator offset, and the input below which a decision misses the retiming edge | `comparator`, the delay table of `make tables` |
 | Input-referred noise, as a seeded random sequence | `noise` (an estimate from `.noise`) |
 | DAC edge jitter, 5 ps rms | fixed |
 
-The feedforward weights are the summing network's design ratios, which every corner moves together; the `agreement` bench holds the circuit to them through the integrators' swings.
+The input's gain against DAC1 is the charge fit's, which takes DAC1's charge as the quantizer's drivers deliver it; `linearity`'s static ratio read 0.4 to 0.6% above it and above the transistors' means.
+The `sum` block run solves six copies of the summing cell at DC, and the model scales its DAC2 and int2 coefficients by their measured weights over int1's, against the ratios that the loop's design asks.
 The assistant has no term of its own: its effect on int1's time constant, lag and charge errors is in what `isi` measures, because `isi` runs the drawn int1 with its assistant on the loop's own bits.
 The model sweeps a coherent sine from -40 dBFS into overload over 16384 clocks with a Hann window, averaging four records of different phase at each amplitude, and prints the peak SNDR and the harmonics at -6 dBFS.
 
 The `isi` bench runs int1, int2 and the summing network without the loop.
 The quantizer cell produces D and DB through its own retiming flop and drivers from a drive that holds each bit of the ideal loop's pattern for a -6 dBFS sine over 1024 clocks, computed at the corner's integrator time constants.
 Bench-only resistors across C1 and C2 keep the open-loop integrators from wandering.
+It runs, as `make sine` does, at a truncation tolerance of trtol=1, because at the trtol=10 of the other whole-circuit decks the solver places D's rise and fall up to 9 ps apart, 3.6e-4 of a full-scale clock at each transition.
 `nyadel/charge.py` fits int1's step over each clock to the input, the DAC levels around it and int1's own output, and what the fit leaves is int1's charge error, referred to the input.
 Its second and third harmonics against the tone are the bench's rows, and two more terms of the fit, a constant charge at each DAC transition and the cube of the input, are what the model takes.
 The same fit runs on every `make sine` record.
