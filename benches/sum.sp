@@ -22,7 +22,7 @@ rup up_source up 50
 vdown down_source 0 {vcm - step / 2}
 rdown down_source down 50
 
-* D low and DB high, or the other way round, through the quantizer's output resistance
+* D low and DB high, or the other way round, through 50 Ohm; DAC2's gates draw no current at DC
 vlow low_source 0 0
 rlow low_source low 50
 vhigh high_source 0 {vdd}

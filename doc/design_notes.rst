@@ -413,8 +413,8 @@ D edges placed by the solver's truncation tolerance
    comparator's input is not the cause: ``isi`` with its drive cut from 50 mV to 1 mV moves D's rise by 1 ps.
    (Runs after commit 6c60952: the ``agreement`` bench's wake deck at 0 FS and tt, rerun at trtol=1; ``isi`` at tt at
    both tolerances, and 160-clock copies of it.) ``isi`` and ``make sine`` now run at trtol=1, which took 2.1 times
-   the time of trtol=10 on the 160-clock ``isi`` copy (236 against 111 s) and about twice on the wake deck; the records in ``doc/long_runs.rst`` were made at trtol=10. The other whole-circuit decks stay
-   at trtol=10, because their rows (means within 2% of full scale, swings, start-up) are not moved by 9 ps.
+   the time of trtol=10 on the 160-clock ``isi`` copy (236 against 111 s) and about twice on the wake deck; the
+   records in ``doc/long_runs.rst`` were made at trtol=10. The other whole-circuit decks stay at trtol=10, because their rows (means within 2% of full scale, swings, start-up) are not moved by 9 ps.
    At trtol=1 ``isi`` still puts the crossing of D and DB 7.4 and 8.5 ps later on a rise than on a fall at slow
    and fast (2.1 ps at tt), about 3e-4 of a full-scale clock per transition, as large as the whole -80 dBc budget:
    the quantizer's pass gate and inverter balance the two edges at tt only. It is listed as ``dac_edge_skew``. The
@@ -454,7 +454,11 @@ The model's input gain and summing weights
    weights were the summing network's design ratios in the model's code; the ``sum`` block run now solves the
    summing cell at DC at the corner (0.3672, 0.4619 and 0.1709 of a volt per volt for int1, int2 and DAC2 at tt,
    against 0.3672, 0.4619 and 0.1708 from the drawn resistances), and the model scales its int2 and DAC2 coefficients
-   by the measured ratios.
+   by the measured ratios. The static ratio read 0.6, 1.0 and 0.4% above the fit at tt, slow and fast.
+   In the clean-clone CI run of commit 1c018b2, with ``isi`` at trtol=1, ``agreement`` reads 0.048, 0.073 and
+   0.061 %FS at tt, slow and fast, but its swing mismatch rose to 16.8, 15.8 and 19.7%, against 13.1, 14.7 and 17.7%
+   before. At fast that is 0.3 points under the 20% beyond which no agreement figure is printed: int2's peak at
+   -0.4 FS is 0.556 V on the transistors against the model's 0.348 to 0.464 V. Its cause is not found yet.
 
 Op-amp 2 near VDD at the isi bench's operating point
    With EN high at the operating point, the first ``isi`` runs at slow found op-amp 2 in reset with both outputs

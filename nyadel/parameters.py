@@ -135,7 +135,7 @@ def build(folder, figures, process, fullscale):
     """model.Parameters from the block figures, with the tables that the block runs left in folder."""
     folder = pathlib.Path(folder)
     # the input's gain over DAC1's is the charge fit's, which holds the DAC's charge as the
-    # quantizer's drivers deliver it; linearity's static ratio read 0.4 to 0.6% high (see the design notes)
+    # quantizer's drivers deliver it; linearity's static ratio read 0.4 to 1.0% high (see the design notes)
     tau1, tau2, lag, delay, transition, cubic, offset, input_gain = blocks.require(figures, "isi", (
         "int1_tau_cycles", "int2_tau_cycles", "int1_lag", "loop_delay_cycles", "isi_per_transition",
         "int1_cubic", "int1_offset", "int1_input_gain"))

@@ -106,7 +106,7 @@ Every figure it uses is measured at the same corner on the corner's own netlist,
 | Input-referred noise, as a seeded random sequence | `noise` (an estimate from `.noise`) |
 | DAC edge jitter, 5 ps rms | fixed |
 
-The input's gain against DAC1 is the charge fit's, which takes DAC1's charge as the quantizer's drivers deliver it; `linearity`'s static ratio read 0.4 to 0.6% above it and above the transistors' means.
+The input's gain against DAC1 is the charge fit's, which takes DAC1's charge as the quantizer's drivers deliver it; `linearity`'s static ratio read 0.4 to 1.0% above it and above the transistors' means.
 The `sum` block run solves six copies of the summing cell at DC, and the model scales its DAC2 and int2 coefficients by their measured weights over int1's, against the ratios that the loop's design asks.
 The assistant has no term of its own: its effect on int1's time constant, lag and charge errors is in what `isi` measures, because `isi` runs the drawn int1 with its assistant on the loop's own bits.
 The model sweeps a coherent sine from -40 dBFS into overload over 16384 clocks with a Hann window, averaging four records of different phase at each amplitude, and prints the peak SNDR and the harmonics at -6 dBFS.
