@@ -1,4 +1,4 @@
-* Nyadel second wake-up after 300 ns of power-down, at +0.25 of full scale, then 256 cycles after READY
+* Nyadel second wake-up after a power-down (300 ns unless off is set), at +0.25 of full scale, then 256 cycles after READY
 .include ip/nyadel.spice
 
 * supply and references
@@ -17,11 +17,14 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * 40 MHz clock and enable
-* Every EN edge sits a quarter period after a rising CLK edge, so none races a clock edge.
-* The first wake converts for 17 cycles after READY, and EN is then low for 300 ns.
+* Every EN edge sits a quarter period after a rising CLK edge, so none races a clock edge, as
+* long as off is a whole number of periods. The first wake converts for 17 cycles after READY, and
+* EN is then low for off: 300 ns at every corner, and 50 ns and 150 ns at slow, which leave the
+* bias block's kick capacitor less time to recharge than a longer power-down (R17).
+.param off = 300n
 vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 31.25n 0 31.45n {vdd} 1.93125u {vdd} 1.93145u 0 2.23125u 0 2.23145u {vdd})
+ven en_src 0 pwl(0 0 31.25n 0 31.45n {vdd} 1.93125u {vdd} 1.93145u 0 {1.93125u + off} 0 {1.93145u + off} {vdd})
 ren en_src en 50
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk en dout ready nyadel

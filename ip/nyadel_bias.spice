@@ -42,9 +42,10 @@ xmpu2 IB2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * IB1 carries about 2.3 pF of PMOS source gates in int1 and falls from VDD at 10 uA, which took
 * 0.5 us at slow and left op-amp 1 settling into the release. When EN rises, KICK falls and the
 * 3.5 pF capacitor pulls IB1 down by about 1 V at once, near the threshold of int1's sources.
-* The weak pull-up brings KICK within 0.1 V of VDD 0.2 us after EN falls, slowly enough that the
-* pull-up on IB1 holds it within 20 mV of VDD, and soon enough for a wake 300 ns later.
-xmkp KICK EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The kick is only as large as KICK's recharge during the power-down before it, so the pull-up
+* brings KICK within 5 mV of VDD in 50 ns at every corner. Its rise lifts IB1 up to 0.1 V above
+* VDD for a few ns, which only turns int1's sources further off.
+xmkp KICK EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkn KICK EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xck KICK IB1 sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
