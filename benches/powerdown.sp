@@ -16,11 +16,11 @@ vinn inn_src 0 {vcm - 0.25 * (vrefp - vrefn) / 2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* clock keeps running after EN falls, about 20 cycles after READY
+* clock keeps running after EN falls, about 40 cycles after READY
 * Both EN edges sit a quarter period after a rising CLK edge, so neither races a clock edge.
 vclk clk_src 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 56.25n 0 56.45n {vdd} 2.05625u {vdd} 2.05645u 0)
+ven en_src 0 pwl(0 0 56.25n 0 56.45n {vdd} 2.55625u {vdd} 2.55645u 0)
 ren en_src en 50
 
 xdut vdd 0 inp inn vrefp vrefn vcm clk en dout ready nyadel
@@ -41,8 +41,8 @@ cgclk gclk_alone 0 15f
 
 .control
 set num_threads=1
-save v(en) v(ready) v(xdut.rst) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vgate)
-tran 100p 3.6u 0 1n
+save v(clk) v(en) v(ready) v(xdut.rst) v(xdut.d) v(vdd) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vgate)
+tran 100p 4.1u 0 1n
 
 * The measures of RST and READY fail, and void the run, if the macro never converts.
 meas tran reset_off when v(xdut.rst)=0.9 fall=1
@@ -50,23 +50,26 @@ meas tran ready_on when v(ready)=0.9 rise=1
 meas tran enable_off when v(en)=0.9 fall=1
 let reset_to_ready_ns = (ready_on - reset_off) * 1e9
 let ready_to_off_ns = (enable_off - ready_on) * 1e9
-meas tran idd avg i(vvdd) from=3.1u to=3.6u
-meas tran irefp avg i(vvrefp) from=3.1u to=3.6u
-meas tran irefn avg i(vvrefn) from=3.1u to=3.6u
-meas tran icm avg i(vvcm) from=3.1u to=3.6u
-meas tran igate avg i(vgate) from=3.1u to=3.6u
+meas tran idd avg i(vvdd) from=3.6u to=4.1u
+meas tran irefp avg i(vvrefp) from=3.6u to=4.1u
+meas tran irefn avg i(vvrefn) from=3.6u to=4.1u
+meas tran icm avg i(vvcm) from=3.6u to=4.1u
+meas tran igate avg i(vgate) from=3.6u to=4.1u
 let pd_ua = (abs(idd) + abs(irefp) + abs(irefn) + abs(icm)) * 1e6
 let clock_gate_ua = abs(igate) * 1e6
 print reset_to_ready_ns ready_to_off_ns pd_ua clock_gate_ua
 set wr_singlescale
 set wr_vecnames
+let clk = v(clk)
 let en = v(en)
 let ready = v(ready)
 let rst = v(xdut.rst)
+let d = v(xdut.d)
+let vdd = v(vdd)
 let idd = i(vvdd)
 let irefp = i(vvrefp)
 let irefn = i(vvrefn)
 let icm = i(vvcm)
-wrdata powerdown.txt en ready rst idd irefp irefn icm
+wrdata powerdown.txt clk en ready rst d vdd idd irefp irefn icm
 .endc
 .end

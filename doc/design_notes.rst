@@ -242,6 +242,34 @@ Op-amp 1's common mode still settling at the release on the drawn cell
    common-mode sense bypass 95 mV. A 3.5 pF capacitor from an inverted copy of EN now kicks IB1 down by about 1 V
    when EN rises, which gives 28 mV at slow, 14 mV at tt and 6 mV at fast.
 
+Bias kick lost after a short power-down
+   The kick capacitor's 0.42/0.5 um pull-up brought KICK only to 1.38 V of 1.71 V in 50 ns of power-down at slow,
+   and to 1.67 V in 300 ns. IB1 then fell from 0.90 V instead of 0.68 V at the next wake, op-amp 1's load gate came
+   back about 0.2 us later, and its error in the 10 clocks before RST fell read 5.29 mV against the 5 mV row
+   (``wake2`` at slow with 50 ns of power-down, before commit 2636ea9). After 150 and 300 ns the same row read
+   2.64 and 1.64 mV, and both integrators' common-mode rows held in all three runs. A 2/0.15 um pull-up brings KICK
+   within 5 mV of VDD in 50 ns at tt, slow and fast (the bias block with its loads alone), and the 50 and 150 ns
+   cases read 1.50 and 1.52 mV, with the waveforms of the 300 ns case. KICK's faster rise lifts IB1 up to 33 mV
+   above VDD at slow and 103 mV at fast for a few ns, and IB1 is within 8 mV of VDD at the end of a 50 ns
+   power-down. Each short case is a whole ``wake2`` run of 10.2 us, because the mean and swing rows need the
+   256 clocks after READY, and the 50 ns case took 944 CPU s at slow with six other runs on the machine.
+
+DAC edge spread from the solver's step grid
+   At trtol=10 the ``powerdown`` deck at slow placed the rising D edges 1168 to 1185 ps after the falling clock, as
+   the time steps fell, and read 5.69 ps rms over its 21 clocks of conversion against the 5 ps budget. The SR latch
+   had settled over 10 ns before the retiming edge and the flop's output moved by less than 1 ps, so the scatter is
+   the driver chain's edge placed on the solver's grid, and a cubic fit of the crossing agrees with the linear one
+   within 0.5 ps. A copy of the deck at the default trtol read 0.74 ps. The decks keep trtol=10 for their run
+   time, so the DAC edge rows at slow have little margin: over 41 clocks ``powerdown`` reads 4.77 ps there, ``wake``
+   3.71 ps and ``por_dip`` 3.43 ps, against 0.2 to 1.9 ps at tt and fast (``signoff sim`` of each bench, after
+   commit 2636ea9). A late edge of the kind met before (14 ns) still reads thousands of ps.
+
+Power-down bench too short for an edge spread
+   With about 21 clocks from READY to EN falling, the ``powerdown`` run at fast had only 5 D edges of one
+   direction. EN now falls 20 clocks later, the power-down current's window moved with it, and the bench's post
+   gives no spread, which fails its row, below 6 edges of either direction. The post prints nothing rather than
+   exiting with an error in that case, because a failed post voids the deck's other rows as well.
+
 Operating point of a whole-circuit deck with a PWL supply
    A long-run copy of the second-wake deck, with the supply as a PWL source that dips after 1.9 us, failed its
    operating point at slow: the matrix was singular at int1's clamp node CMN and switch control INON, gmin and

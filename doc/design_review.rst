@@ -116,7 +116,7 @@ key stands in ``signoff/pending``.
    * - R15. ``make sine`` at tt and -6 dBFS read 45.9 and 47.2 dB on two earlier commits, from one burst of about one clock's DAC charge.
      - Serious on those commits
      - Record the case on the present circuit, and find any later burst with int1's charge balance, which tells charge that went missing from the loop's own dynamics. Hold the DAC edge spread in every converting whole-circuit bench.
-     - ``make sine`` at tt and -6 dBFS on commit d385b8f reads 67.9 dB with no burst, and ``nyadel.charge`` (``tests/test_charge.py``) finds no lasting step above 0.003 of a full-scale clock in it (``doc/long_runs.rst``). The cause on the older commits was not found (``sine_tt_burst``). The DAC edge spread row is not built yet (``dac_edge_row``).
+     - ``make sine`` at tt and -6 dBFS on commit d385b8f reads 67.9 dB with no burst, and ``nyadel.charge`` (``tests/test_charge.py``) finds no lasting step above 0.003 of a full-scale clock in it (``doc/long_runs.rst``). The cause on the older commits was not found (``sine_tt_burst``). Every converting whole-circuit bench holds ``dac_edge_spread_ps`` to 5 ps (rows ``dac_edges_wake``, ``dac_edges_wake_mismatch``, ``dac_edges_wake2``, ``wake2_short_dac_edges``, ``dac_edges_preload``, ``dac_edges_por_dip``, ``dac_edges_powerdown`` and ``dac_edges_agreement``; ``tests/test_wake.py``, ``tests/test_powerdown.py``, ``tests/test_agreement.py`` and ``tests/test_por.py``).
    * - R16. At slow the supply floor sits on the power-on reset's falling trip, and int1's common mode is 49 to 53 mV off at 1.665 V with PORB held high.
      - Serious
      - A ``floor`` bench runs the whole circuit at slow with PORB forced high at the lowest falling trip the design allows, and the falling trip over mismatch stays at or above it. Headroom comes from op-amp 1.
@@ -124,7 +124,7 @@ key stands in ``signoff/pending``.
    * - R17. A power-down shorter than about 0.2 us gives the next wake only part of the bias kick.
      - Moderate
      - Recharge the kick capacitor quickly once EN falls; ``wake2`` adds 50 and 150 ns of power-down at slow with the common-mode and load-gate rows.
-     - Not built yet (``short_powerdown``).
+     - ``wake2`` at slow after 50 and 150 ns of power-down holds ready time, mean, swing, both integrators' common mode before and after the release, the load gate and the DAC edges (rows ``wake2_short_*``). The kick capacitor's pull-up is 2/0.15 um and brings KICK within 5 mV of VDD in 50 ns.
    * - R18. The drawn cell's P/N asymmetry raises the second harmonic at slow to -64 dBc.
      - Serious
      - Redraw int1 mirror-symmetric. Measure int1's charge error per DAC transition with a sine and the loop's own bits through the quantizer's drivers.
@@ -152,7 +152,7 @@ key stands in ``signoff/pending``.
    * - R24. The short power-down cases held only figures that passed without the kick.
      - Moderate
      - The common-mode and load-gate rows on them, and the failing case first.
-     - With R17 (``short_powerdown``).
+     - With R17. On the bias block before the repair the 50 ns case read 5.29 mV on the load-gate row against 5 mV (design note "Bias kick lost after a short power-down").
    * - R25. The sequencer's digital view in the conversion runs was not taken.
      - Moderate
      - None. Co-simulation solved the starting state with the reset switches open, put ideal bridges between the power-on reset and the integrators, and would save about 16% of CI's simulation time, while the one sequencer failure seen so far showed only on transistors.

@@ -19,7 +19,8 @@ ISI_CYCLES = 256
 
 
 def transistor_figures(columns):
-    """The sinc2 mean over the 256 clocks after READY and each integrator's peak there (V).
+    """The sinc2 mean over the 256 clocks after READY, each integrator's peak there (V) and
+    the spread of the DAC edges there (ps).
 
     Each output is read at every rising CLK edge and DAC edge, as the wake figures read it, so the
     glitch that follows a DAC edge does not count as swing.
@@ -41,7 +42,18 @@ def transistor_figures(columns):
     for name in wake.INTEGRATORS:
         differential = columns[name + "p"] - columns[name + "n"]
         peaks.append(float(np.max(np.abs(value_at(time, differential, instants)))))
-    return figures["bitstream_mean"], np.array(peaks)
+    return figures["bitstream_mean"], np.array(peaks), figures["dac_edge_spread_ps"]
+
+
+def measure_transistors(folder):
+    """Mean and peaks of each share's run, and the worst DAC edge spread (ps) of the runs."""
+    transistors, spreads = {}, []
+    for index, share in enumerate(SHARES):
+        columns = read_table(folder / f"wake_{index}" / "wake.txt", wake.COLUMNS)
+        mean, peaks, spread = transistor_figures(columns)
+        transistors[share] = (mean, peaks)
+        spreads.append(spread)
+    return transistors, max(spreads)
 
 
 def model_figures(share, values, seed=1, band=SWING_BAND, inputs=SWING_INPUTS):
@@ -95,12 +107,10 @@ def main():
             transistor_runs = pool.submit(blocks.run_all, jobs, folder, header, netlist, len(jobs))
             values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES)
             transistor_runs.result()
-        transistors, models = {}, {}
-        for index, share in enumerate(SHARES):
-            columns = read_table(folder / f"wake_{index}" / "wake.txt", wake.COLUMNS)
-            transistors[share] = transistor_figures(columns)
-            models[share] = model_figures(share, values)
+        transistors, spread = measure_transistors(folder)
+        models = {share: model_figures(share, values) for share in SHARES}
         figures = compare(transistors, models)
+        figures["dac_edge_spread_ps"] = spread
     except (blocks.BlockError, MeasurementError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

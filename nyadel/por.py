@@ -169,7 +169,8 @@ def measure_circuit(columns):
     for reason in wrong:
         print(f"por: after the dip, {reason}", file=sys.stderr)
 
-    kept = ("ready_us", "mean_error_pct", "swing_ratio", "output_low_v", "output_high_v")
+    kept = ("ready_us", "mean_error_pct", "swing_ratio", "output_low_v", "output_high_v",
+            "dac_edge_spread_ps")
     result = {name: figures[name] for name in kept if name in figures}
     result["invalid"] = int(bool(wrong))
     return result

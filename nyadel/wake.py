@@ -40,13 +40,13 @@ def edge_delays(clock_falls, data_edges):
     return data_edges[valid] - clock_falls[index[valid]]
 
 
-def edge_spread(clock_falls, data_edges):
-    """Rms spread of each data edge's delay after the clock's last falling edge."""
+def edge_spread(clock_falls, data_edges, least=2):
+    """Rms spread of each data edge's delay after the clock's last falling edge, worse direction."""
     spreads = []
     for edges in data_edges:
         delays = edge_delays(clock_falls, edges)
-        if len(delays) < 2:
-            raise MeasurementError("fewer than two DAC edges of one direction")
+        if len(delays) < least:
+            raise MeasurementError(f"{len(delays)} DAC edges of one direction, fewer than {least}")
         spreads.append(np.std(delays))
     return max(spreads)
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nyadel import agreement, model
+import test_wake
+from nyadel import agreement, model, wake
 from nyadel.waveform import MeasurementError
 
 
@@ -60,3 +61,67 @@ def test_model_means_and_swing_ranges_of_the_ideal_loop():
     _, low, high = agreement.model_figures(0.25, model.IDEAL)
     _, slow_low, slow_high = agreement.model_figures(0.25, model.IDEAL.replace(tau1=2.0))
     assert slow_high[0] < 0.75 * high[0]
+
+
+def write_run(folder, index, columns, names=wake.COLUMNS):
+    run = folder / f"wake_{index}"
+    run.mkdir()
+    keep = slice(None, None, 4)
+    data = np.column_stack([columns[name][keep] for name in names])
+    np.savetxt(run / "wake.txt", data, header=" ".join(names), comments="")
+
+
+@pytest.fixture(scope="module")
+def records():
+    """Runs at the three inputs, each plain and with its rising D edges 3 ps late and early by turns."""
+    return {(share, jitter): test_wake.build(share=share,
+                                             data_shift=test_wake.alternating(rise=jitter))
+            for share in agreement.SHARES for jitter in (0.0, 3e-12)}
+
+
+@pytest.mark.parametrize("jittered", [0, 2])
+def test_worst_dac_edge_spread_of_the_three_runs(tmp_path, records, jittered):
+    for index, share in enumerate(agreement.SHARES):
+        write_run(tmp_path, index, records[share, 3e-12 if index == jittered else 0.0])
+    transistors, spread = agreement.measure_transistors(tmp_path)
+    assert spread == pytest.approx(3.0, rel=0.03)
+    assert sorted(transistors) == sorted(agreement.SHARES)
+    for share, (mean, peaks) in transistors.items():
+        assert mean == pytest.approx(share, abs=0.01)
+        assert np.all(peaks > 0)
+
+
+def test_missing_run_fails(tmp_path, records):
+    for index, share in enumerate(agreement.SHARES[:2]):
+        write_run(tmp_path, index, records[share, 0.0])
+    with pytest.raises(MeasurementError):
+        agreement.measure_transistors(tmp_path)
+
+
+def test_run_with_d_stuck_fails(tmp_path, records):
+    for index, share in enumerate(agreement.SHARES):
+        columns = dict(records[share, 0.0])
+        if index == 1:
+            columns["d"] = np.zeros_like(columns["time"])
+        write_run(tmp_path, index, columns)
+    with pytest.raises(MeasurementError, match="DAC edges"):
+        agreement.measure_transistors(tmp_path)
+
+
+def test_run_without_d_fails(tmp_path, records):
+    for index, share in enumerate(agreement.SHARES):
+        names = [name for name in wake.COLUMNS if index != 0 or name != "d"]
+        write_run(tmp_path, index, records[share, 0.0], names)
+    with pytest.raises(MeasurementError, match="lacks d"):
+        agreement.measure_transistors(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path, records):
+    for index, share in enumerate(agreement.SHARES):
+        write_run(tmp_path, index, records[share, 0.0])
+    table = tmp_path / "wake_2" / "wake.txt"
+    lines = table.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        agreement.measure_transistors(tmp_path)

@@ -210,14 +210,15 @@ BACK_AT = 2.825e-6
 PORB_BACK = 3.2e-6
 
 
-def circuit_columns(ready_cycles=59, share=None, early=None):
+def circuit_columns(ready_cycles=59, share=None, early=None, data_shift=None):
     """A wake, a dip to 0.7 V with EN following the supply, and a second wake whose READY comes
     ready_cycles clocks after PORB returns, from the ideal loop of the wake tests."""
     ready_at = PORB_BACK + ready_cycles * PERIOD
     columns = test_wake.build(enables=(test_wake.ENABLE_AT, BACK_AT - 0.08e-6),
                               disables=(DIP_AT + 0.08e-6,),
                               resets=(test_wake.RESET_AT, ready_at - 16 * PERIOD),
-                              readies=(test_wake.READY_AT, ready_at), early=early)
+                              readies=(test_wake.READY_AT, ready_at), early=early,
+                              data_shift=data_shift)
     time = columns["time"]
     vdd = np.interp(time, [0, DIP_AT, DIP_AT + 0.1e-6, BACK_AT - 0.1e-6, BACK_AT],
                     [VDD, VDD, 0.7, 0.7, VDD])
@@ -242,6 +243,19 @@ def test_circuit_dip_known_answer(dip):
     assert dip["swing_ratio"] == pytest.approx(1.0, abs=0.01)
     assert 0.3 < dip["output_low_v"] < 0.9 < dip["output_high_v"] < 1.4
     assert dip["invalid"] == 0
+    assert dip["dac_edge_spread_ps"] < 0.5
+
+
+@pytest.mark.parametrize("rise,fall", [(3e-12, 1.5e-12), (1.5e-12, 3e-12)])
+def test_circuit_dip_keeps_the_dac_edge_spread(rise, fall):
+    columns = circuit_columns(data_shift=test_wake.alternating(rise, fall))
+    assert por.measure_circuit(columns)["dac_edge_spread_ps"] == pytest.approx(3.0, rel=0.03)
+
+
+def test_late_dac_edges_before_the_dip_do_not_count():
+    def late(cycles, rising, falling):
+        return np.where(cycles * PERIOD < DIP_AT, 50e-12 * (cycles % 2), 0.0)
+    assert por.measure_circuit(circuit_columns(data_shift=late))["dac_edge_spread_ps"] < 0.5
 
 
 def test_circuit_dip_with_early_ready_is_invalid():

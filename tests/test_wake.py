@@ -36,12 +36,14 @@ def toggle(time, edges, start_low=True):
 
 def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(),
           resets=(RESET_AT,), readies=(READY_AT,), ready_delay=None, cm=None, early=None,
-          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0)):
+          sources=(1.2e-3, 0.01e-3, -0.02e-3, 0.0), fall_shift=None, data_shift=None):
     """Columns of a wake-up run whose integrators follow the ideal loop from the first RST fall.
 
     early maps an integrator to a function that changes its differential output in place,
     given the time axis and the first edge after READY. cm maps (integrator, window) to a
     common-mode error in V, held over the 10 cycles before or after the RST fall.
+    fall_shift gives the offset (s) of each falling CLK edge from its clock index, and
+    data_shift that of each D edge from its clock index and whether D rises or falls there.
     """
     last_ready = readies[-1]
     if ready_delay is not None:
@@ -49,7 +51,10 @@ def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(
     stop = last_ready + CYCLES_AFTER * PERIOD
     time = np.arange(0, stop, STEP)
     columns = {"time": time, "vdd": np.full_like(time, VDD), "vcm": np.full_like(time, 0.9)}
-    columns["clk"] = toggle(time, np.arange(0, stop, PERIOD / 2))
+    clock_edges = np.arange(0, stop, PERIOD / 2)
+    if fall_shift is not None:
+        clock_edges[1::2] += fall_shift(np.arange(len(clock_edges))[1::2] // 2)
+    columns["clk"] = toggle(time, clock_edges)
     columns["en"] = toggle(time, sorted(enables + disables))
     rst_edges = sorted(resets + disables)
     columns["rst"] = toggle(time, rst_edges, start_low=False)
@@ -70,6 +75,9 @@ def build(share=SHARE, tau=(1.0, 1.0), lag=0.0, enables=(ENABLE_AT,), disables=(
     decided = np.concatenate([[-1.0], bits[:-1]])
     data_edges = rises + data_delay * PERIOD - EDGE / 2
     levels = np.concatenate([[0.0], np.where(decided > 0, VDD, 0.0)])
+    if data_shift is not None:
+        cycles = np.arange(first_cycle, first_cycle + len(rises))
+        data_edges = data_edges + data_shift(cycles, levels[1:] > levels[:-1], levels[1:] < levels[:-1])
     columns["d"] = ramp_wave(time, data_edges, levels)
     columns["dout"] = columns["d"].copy()
 
@@ -260,6 +268,53 @@ def test_edge_spread_is_the_worse_direction(rise, fall):
 
 def test_fixed_delays_give_no_spread(settled):
     assert settled["dac_edge_spread_ps"] < 0.5
+
+
+def alternating(rise=0.0, fall=0.0):
+    """D edges of each direction by turns late and early by that direction's amount (s)."""
+    def shift(cycles, rising, falling):
+        rise_sign = np.where(np.cumsum(rising) % 2, 1.0, -1.0)
+        fall_sign = np.where(np.cumsum(falling) % 2, 1.0, -1.0)
+        return np.where(rising, rise * rise_sign, 0.0) + np.where(falling, fall * fall_sign, 0.0)
+    return shift
+
+
+def by_turns(amount):
+    return lambda cycles, *directions: np.where(cycles % 2, amount, -amount)
+
+
+@pytest.mark.parametrize("rise,fall", [(3e-12, 1.5e-12), (1.5e-12, 3e-12)])
+def test_dac_edge_spread_known_answer(rise, fall):
+    figures = wake.measure(build(data_shift=alternating(rise, fall)))
+    assert figures["dac_edge_spread_ps"] == pytest.approx(3.0, rel=0.03)
+
+
+def test_dac_edge_spread_follows_the_falling_clock_edge():
+    followed = wake.measure(build(fall_shift=by_turns(4e-12), data_shift=by_turns(4e-12)))
+    assert followed["dac_edge_spread_ps"] < 0.2
+    fixed = wake.measure(build(fall_shift=by_turns(4e-12)))
+    assert fixed["dac_edge_spread_ps"] == pytest.approx(4.0, rel=0.1)
+
+
+def test_one_late_dac_edge_fails_the_budget():
+    # one edge 100 ps late among n of its direction reads 100 ps * sqrt(n - 1) / n, and n is
+    # about 100 here
+    later = int(READY_AT / PERIOD) + 100
+
+    def shift(cycles, rising, falling):
+        late = np.zeros(len(cycles))
+        late[np.argmax((rising | falling) & (cycles >= later))] = 100e-12
+        return late
+    figures = wake.measure(build(data_shift=shift))
+    assert 5 < figures["dac_edge_spread_ps"] < 15
+
+
+def test_run_with_too_few_dac_edges_fails():
+    columns = build()
+    after = columns["time"] > READY_AT + 100 * PERIOD
+    columns["d"] = np.where(after, VDD, 0.0)
+    with pytest.raises(MeasurementError, match="DAC edges"):
+        wake.measure(columns)
 
 
 def test_second_wake():

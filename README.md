@@ -63,6 +63,7 @@ Later in the half clock both cases drift together, because the op-amp also feeds
 
 While EN is low the bias is off, the clock is gated, every DAC and input switch is open, and the integrators are held in reset.
 When EN rises the bias starts at once, the sequencer synchronises EN with two flops, holds RST for 40 clocks and raises READY 16 clocks after RST falls.
+The bias block also kicks int1's bias line down by about 1 V as EN rises, through a 3.5 pF capacitor that recharges within 50 ns of EN falling, so a wake after a short power-down starts as fast as one after a long power-down (the `wake2` runs at slow after 50, 150 and 300 ns).
 READY therefore comes 59 clock edges (1.476 us at 40 MHz) after EN.
 A power-on reset holds the sequencer in reset while the supply is low, because its flops would otherwise keep or invent a count.
 While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.687 V rising, with 12 to 13 mV of hysteresis (the `por` bench of the CI run in Results), above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 1.0 uA at tt and 1.3 uA at fast. Over 20 fixed-seed mismatch samples its rising trip has a sigma of 2.4 mV at slow.
