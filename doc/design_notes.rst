@@ -515,6 +515,15 @@ CI time with the loop model
    folder was bound as a default argument when the module loaded, so the tests' own folder was never read and the
    clean clone's tables did not exist yet; the folder is now looked up at each call.
 
+CI time-outs with sine records beside it
+   The clean-clone CI run of commit 761697a took 9839 s and 687.6 CPU minutes in ``make test`` and ended
+   ``SIGNOFF FAIL`` on time-outs alone: ``isi`` at every corner (30 minutes), ``model`` and ``agreement`` (45
+   minutes), and two of the eight ``wake`` mismatch samples at tt (30 minutes). Two ``make sine`` records at tt ran
+   beside it at raised priority the whole time, and the load stood near 20 on eight cores for most of an hour.
+   The same benches met their time-outs in the CI run of commit 1c018b2, with nothing beside it. Every row that ran
+   met its limit or is on the pending list, and the faults were caught 3 of 3. The configuration now doubles every
+   time-out (``patience = 2``). The CI run is not repeated yet.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 57.0 to 57.3 dB of DC gain at tt, slow and fast against 60 dB (the ``opamp`` bench on the drawn

@@ -198,6 +198,14 @@ The rows of the loop model, its agreement and the `isi` bench came later. Their 
 | Second harmonic of int1's charge error at -6 dBFS (project row) | at most -80 dBc | -68.4 dBc (not met) | slow | extracted |
 | Third harmonic of int1's charge error at -6 dBFS (project row) | at most -80 dBc | -70.1 dBc (not met) | slow | extracted |
 
+The short power-downs and the DAC edge rows came with commit 761697a. Their figures come from its clean-clone run of `.ci/run` (9839 s, two `make sine` records beside it), which ended `SIGNOFF FAIL` on time-outs of `isi`, `model`, `agreement` and two `wake` mismatch samples, so the agreement's edge row and the mismatch edge row have no figure from it.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Second wake after 50 and 150 ns off: ready time, mean error, swing (project rows) | 2 us, 2 %FS, 1.05 | 1.470 us, 0.07 %FS, 1.000 | slow | extracted int1 |
+| Second wake after 50 and 150 ns off: common-mode error int1 / int2, load gate (project rows) | 50 mV, 5 mV | 33.0 / 9.2 mV, 1.52 mV | slow | extracted int1 |
+| D edge spread after the falling clock, rms, in wake, wake2, preload, por_dip and powerdown (project rows) | at most 5 ps | 4.77 ps (powerdown) | slow | extracted int1 |
+
 The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.35 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
 The peak SNDR at slow and int1's charge-error rows are not met. The model reads them from int1's own charge errors, about 1.2e-3 of full scale times a clock at each DAC1 transition and an odd error in the cube of the input, which the drawn cell's asymmetry and op-amp 1's handling of each DAC step set, and it agrees with the transistor sine records at slow within 1.6 dB (`doc/long_runs.rst`).
 They stand in `signoff/pending` with every other open item, among them op-amp 1's supply current before the release, which no probe can read in the extracted netlist.
