@@ -25,8 +25,7 @@ def measure(columns):
 
     falls = crossings(time, columns["clk"], half, rising=False)
     falls = falls[(falls > ready[0]) & (falls < off[0])]
-    data_edges = [crossings(time, columns["d"], half, rising) for rising in (True, False)]
-    data_edges = [found[(found > ready[0]) & (found < off[0])] for found in data_edges]
+    data_edges = wake.data_edges_between(time, columns["d"], half, ready[0], off[0])
 
     # A missing figure fails its row, while a failed post would void the deck's own rows too.
     try:

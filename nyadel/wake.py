@@ -51,6 +51,12 @@ def edge_spread(clock_falls, data_edges, least=2):
     return max(spreads)
 
 
+def data_edges_between(time, data, half, start, stop):
+    """Rising and falling crossings of a data line strictly between start and stop."""
+    found = (crossings(time, data, half, rising) for rising in (True, False))
+    return [edges[(edges > start) & (edges < stop)] for edges in found]
+
+
 def cycle_means(time, value, edges):
     """Average of value over each interval between successive edges."""
     steps = np.diff(time) * (value[1:] + value[:-1]) / 2
@@ -240,8 +246,7 @@ def measure(columns, wakes=1):
     figures["output_high_v"] = max(figures["int1_high_v"], figures["int2_high_v"])
 
     window = (falls > first) & (falls < last)
-    data_edges = [crossings(time, columns["d"], half, rising) for rising in (True, False)]
-    data_edges = [found[(found > first) & (found < last)] for found in data_edges]
+    data_edges = data_edges_between(time, columns["d"], half, first, last)
     figures["dac_edge_spread_ps"] = edge_spread(falls[window], data_edges) * 1e12
     data_delay = float(np.mean(edge_delays(falls[window], np.concatenate(data_edges))))
 
