@@ -524,6 +524,30 @@ CI time-outs with sine records beside it
    met its limit or is on the pending list, and the faults were caught 3 of 3. The configuration now doubles every
    time-out (``patience = 2``). The CI run is not repeated yet.
 
+CI time on a slower machine
+   A clean-clone run of commit 358b070, with nothing else on the machine, was stopped after 50 minutes, because
+   its whole-circuit runs took 800 to 1030 CPU s each, against about 250 s in earlier sessions, and the machine ran
+   11 to 20 simulations at once. The first 2.5 us of the ``wake`` deck at tt took 159 CPU s alone, 176 to 191 s
+   each with four copies at once, 212 to 239 s with eight and 265 s at a load of 11, so eight cores give about 5.6
+   times one lone run and more runs than cores give less. In that run and in the run of commit 761697a, signoff
+   started its runs in the order of the rows, so ``isi``, whose rows came last, started about 6660 s into the run
+   of 761697a. The ``model`` bench ran the ``isi`` bench's own record again at tt and slow, and the command
+   benches ran up to six simulations each on a core that signoff counted as one.
+
+   Solver options did not help: on the same 2.5 us piece, ``vntol=1e-5 abstol=1e-10``, ``maxord=2``, ``itl4=40``,
+   ``gmin=1e-11``, a 2 ns step limit, ``trtol=20`` and ``reltol=2e-3`` changed the time by less than 8%, or not
+   at all where they cut the iterations. A copy of the deck without the sequencer, for this measurement only, took
+   97 CPU s: the sequencer's 650 transistors take about 40% of a whole-circuit run, still while it stands.
+
+   So the longest runs' rows now come first, from an included file, and each command bench runs its simulations
+   one at a time. ``model`` prints the harmonics of its ``isi`` record, which holds ``int1_hd2`` and ``int1_hd3``
+   at tt and slow, and the ``isi`` bench runs at fast alone for ``int1_hd2_fast`` and ``int1_hd3_fast``. The
+   ``agreement`` bench's transistor runs now use the converter core with RST and READY from sources at the
+   sequencer's edges (``benches/agreement.sp``), 279 CPU s against 513 s for the ``wake`` deck at tt. At tt and
+   +0.25 FS its integrators overlay the whole circuit's until 1.28 us, where one decision near zero parts the
+   bits, and its sinc2 mean is 0.2492 against 0.2496, its integrator peaks within 5% and its D edge spread 1.19
+   against 1.57 ps.
+
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
    op-amp 1 has 57.0 to 57.3 dB of DC gain at tt, slow and fast against 60 dB (the ``opamp`` bench on the drawn

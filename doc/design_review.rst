@@ -128,7 +128,7 @@ key stands in ``signoff/pending``.
    * - R18. The drawn cell's P/N asymmetry raises the second harmonic at slow to -64 dBc.
      - Serious
      - Redraw int1 mirror-symmetric. Measure int1's charge error per DAC transition with a sine and the loop's own bits through the quantizer's drivers.
-     - ``isi`` (rows ``int1_hd2`` and ``int1_hd3``, -80 dBc) and the charge fit of every ``make sine`` record. At slow the bench, at trtol=1, reads 1.03e-3 of full scale times a clock per transition against 1.29e-3 in the record, which ran at trtol=10; about 3e-4 of it is the D drivers' 7.4 ps of rise-against-fall skew (``dac_edge_skew``). The redraw is not built yet (``int1_mirror_redraw``).
+     - the ``isi`` record (rows ``int1_hd2`` and ``int1_hd3`` at tt and slow from the ``model`` bench's run of it, ``int1_hd2_fast`` and ``int1_hd3_fast`` from the ``isi`` bench, -80 dBc) and the charge fit of every ``make sine`` record. At slow the bench, at trtol=1, reads 1.03e-3 of full scale times a clock per transition against 1.29e-3 in the record, which ran at trtol=10; about 3e-4 of it is the D drivers' 7.4 ps of rise-against-fall skew (``dac_edge_skew``). The redraw is not built yet (``int1_mirror_redraw``).
    * - R19. The integrators' effective time constants move with op-amp 1's bandwidth as well as with the passives (1.16 and 1.49 of design at tt and slow).
      - Moderate
      - The model takes the time constants measured at each corner, and the SNDR row at slow judges them.
@@ -160,6 +160,6 @@ key stands in ``signoff/pending``.
    * - R26. int1 adds a third harmonic at every corner, on its schematic too.
      - Serious
      - Locate it with bench-only variants of ``isi``, then reduce it in the circuit (a larger C1 with the weights rescaled, a wider linear range at op-amp 1's input, or a faster op-amp 1).
-     - ``isi`` (row ``int1_hd3``, -80 dBc at every corner) reads -72.9, -70.1 and -76.2 dBc at tt, slow and fast; the circuit change is not built yet.
+     - the ``isi`` record (rows ``int1_hd3`` and ``int1_hd3_fast``, -80 dBc at every corner) reads -72.9, -70.1 and -76.2 dBc at tt, slow and fast; the circuit change is not built yet.
 
 The minor findings: the ready time after a supply dip (2.06 to 2.08 us at slow) is for the datasheet, which is not written yet (``datasheet``), and the assistant's residual of 0.245 against 0.25 at tt with high passives is recorded in ``doc/long_runs.rst`` as the row's margin.

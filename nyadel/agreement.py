@@ -1,6 +1,5 @@
 """The model against the transistors: sinc2 means and integrator swings at three DC inputs."""
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +11,9 @@ SETTLE_CYCLES = 16
 SWING_LIMIT = 0.2
 SWING_BAND = 0.002
 SWING_INPUTS = 9
+
+# the converter core with RST and READY at the sequencer's edges, without the sequencer
+DECK = "benches/agreement.sp"
 
 # DC means and swings need int1's time constant, lag and charge terms, not its harmonics, so a
 # short isi record serves
@@ -101,12 +103,11 @@ def compare(transistors, models, limit=SWING_LIMIT):
 def main():
     header, netlist, folder = blocks.environment()
     try:
-        jobs = [(f"wake_{index}", "benches/wake.sp", {"share": share}, None)
+        jobs = [(f"wake_{index}", DECK, {"share": share}, None)
                 for index, share in enumerate(SHARES)]
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            transistor_runs = pool.submit(blocks.run_all, jobs, folder, header, netlist, len(jobs))
-            values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES)
-            transistor_runs.result()
+        # one simulation at a time (blocks.WORKERS): the transistor runs, then the model's blocks
+        blocks.run_all(jobs, folder, header, netlist)
+        values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES)
         transistors, spread = measure_transistors(folder)
         models = {share: model_figures(share, values) for share in SHARES}
         figures = compare(transistors, models)

@@ -131,8 +131,13 @@ def run(name, deck, folder, header, netlist, parameters=None, post=None):
     return figures
 
 
-def run_all(jobs, folder, header, netlist, workers=3):
-    """Runs each job (name, deck, parameters, post) at once, a few at a time, and gives the figures by name."""
+# signoff gives a command bench one core, as it gives a deck, so a command runs its simulations
+# one at a time, and the machine holds one ngspice run a core
+WORKERS = 1
+
+
+def run_all(jobs, folder, header, netlist, workers=WORKERS):
+    """Runs each job (name, deck, parameters, post), workers at a time, and gives the figures by name."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job[0]: pool.submit(run, job[0], job[1], folder, header, netlist, job[2], job[3])
                    for job in jobs}

@@ -14,6 +14,9 @@ TONE_BIN = 12
 SETTLE_CYCLES = spectrum.SETTLE_CYCLES
 AMPLITUDES_DBFS = (-40, -30, -20, -14, -10, -8, -6, -5, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0)
 
+# figures of the isi record printed beside the model's own
+ISI_FIGURES = ("int1_hd2_dbc", "int1_hd3_dbc")
+
 # bisection bounds of each kind of error, in full scale times a clock
 HARMONIC_SEARCH = {"transition": ("per_transition", 2, (1e-6, 1e-1)),
                    "cubic": ("cubic", 3, (1e-5, 1.0))}
@@ -431,6 +434,11 @@ def main():
     try:
         header, netlist, folder = blocks.environment()
         values, block_figures = parameters.extract(folder, header, netlist)
+        # int1's harmonics from the isi record that the parameters came from: the same run as the
+        # isi bench's at this corner, so the corner's isi rows need no second run of it
+        isi_values = blocks.require(block_figures, "isi", ISI_FIGURES)
+        if not all(math.isfinite(value) for value in isi_values):
+            raise MeasurementError(f"the isi record gave no finite {' or '.join(ISI_FIGURES)}")
         found = figures(values)
     except (blocks.BlockError, MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -440,6 +448,8 @@ def main():
         print(f"model_{name} = {getattr(values, name):.6g}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    for name, value in zip(ISI_FIGURES, isi_values):
+        print(f"isi_{name} = {value:.6g}")
     return 0
 
 

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import pathlib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -119,11 +118,9 @@ def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES):
     process = os.environ.get("SIGNOFF_PROCESS", "")
     folder = pathlib.Path(folder)
 
-    # isi is the longest run, so it starts first and the blocks share the other workers
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(isi.run, folder / "isi", header, netlist, corner, cycles=cycles)
-        figures = blocks.run_all(BLOCKS, folder, header, netlist, workers=2)
-        figures["isi"], _ = pending.result()
+    # one simulation at a time (blocks.WORKERS): the blocks, then isi
+    figures = blocks.run_all(BLOCKS, folder, header, netlist)
+    figures["isi"], _ = isi.run(folder / "isi", header, netlist, corner, cycles=cycles)
 
     fullscale = float(os.environ.get("SIGNOFF_VREFP", 1.15)) - float(os.environ.get("SIGNOFF_VREFN", 0.65))
     values = build(folder, figures, process, fullscale)

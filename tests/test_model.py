@@ -400,3 +400,29 @@ def test_bad_search_is_refused():
         model.error_for_harmonic("offset")
     with pytest.raises(model.ParameterError):
         model.sine(-6, cycles=1024, tone_bin=600)
+
+
+def _main_with(monkeypatch, isi_figures):
+    """model.main on stand-in parameters and block figures, with the sweep stood in as well."""
+    from nyadel import blocks, parameters
+
+    monkeypatch.setattr(blocks, "environment", lambda: ("header", "netlist", "folder"))
+    monkeypatch.setattr(parameters, "extract", lambda *arguments: (model.Parameters(), {"isi": isi_figures}))
+    monkeypatch.setattr(model, "figures", lambda values: {"sndr_peak_db": 70.0})
+    return model.main()
+
+
+def test_main_prints_the_isi_records_harmonics(monkeypatch, capsys):
+    assert _main_with(monkeypatch, {"int1_hd2_dbc": -68.75, "int1_hd3_dbc": -73.5}) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "isi_int1_hd2_dbc = -68.75" in lines
+    assert "isi_int1_hd3_dbc = -73.5" in lines
+    assert "sndr_peak_db = 70" in lines
+
+
+@pytest.mark.parametrize("isi_figures", [{"int1_hd2_dbc": -68.75}, {"int1_hd2_dbc": -68.75, "int1_hd3_dbc": math.nan}, {}])
+def test_main_fails_without_the_isi_records_harmonics(monkeypatch, capsys, isi_figures):
+    assert _main_with(monkeypatch, isi_figures) == 1
+    captured = capsys.readouterr()
+    assert "int1_hd3_dbc" in captured.err
+    assert "isi_int1" not in captured.out

@@ -117,10 +117,10 @@ The quantizer cell produces D and DB through its own retiming flop and drivers f
 Bench-only resistors across C1 and C2 keep the open-loop integrators from wandering.
 It runs, as `make sine` does, at a truncation tolerance of trtol=1, because at the trtol=10 of the other whole-circuit decks the solver places D's rise and fall up to 9 ps apart, 3.6e-4 of a full-scale clock at each transition.
 `nyadel/charge.py` fits int1's step over each clock to the input, the DAC levels around it and int1's own output, and what the fit leaves is int1's charge error, referred to the input.
-Its second and third harmonics against the tone are the bench's rows, and two more terms of the fit, a constant charge at each DAC transition and the cube of the input, are what the model takes.
+Its second and third harmonics against the tone are the rows `int1_hd2` and `int1_hd3`, and two more terms of the fit, a constant charge at each DAC transition and the cube of the input, are what the model takes. At tt and slow the `model` bench runs this record for its parameters and prints its harmonics for those rows, and the `isi` bench itself runs at fast.
 The same fit runs on every `make sine` record.
 
-The `agreement` bench runs the whole circuit on transistors at -0.4, 0 and +0.25 FS, three runs at once, and the model at the same inputs from its own block runs at that corner (with a 256-clock `isi` record, since the harmonics do not count there).
+The `agreement` bench runs the converter core on transistors at -0.4, 0 and +0.25 FS, and the model at the same inputs from its own block runs at that corner (with a 256-clock `isi` record, since the harmonics do not count there). Its transistor runs (`benches/agreement.sp`) wire the blocks as the top level does, with RST and READY from sources at the edges where the sequencer drives them, because the sequencer's transistors take about 40% of a whole-circuit run and bear on none of the figures compared; the wake benches hold the sequencer.
 It prints the worst difference of the sinc2 means over the 256 clocks after READY, and gives none where an integrator's peak over those clocks lies more than 20% outside the range of the model's peaks for inputs within 0.002 FS of the same input.
 
 ## Blocks
@@ -226,10 +226,10 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 | `make flow` | Takes the sequencer through the stock OpenROAD flow and prints its slack and violations (`python3 -m nyadel.flow`, outputs in `build/flow/`) |
 | `make test` | Builds the tables, and runs the project's tests and `signoff run` on each configuration in `signoff/` (`nyadel.toml` for the macro, `nyadel_int1.toml` for the drawn first integrator), side by side |
 | `make figures` | Redraws the layout picture and the assistant plot in `doc/` |
-| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow, the four cases at once (80 to 95 CPU minutes a case), with the spectrum and int1's charge fit of each |
+| `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow, the four cases at once (80 to 95 CPU minutes a case at trtol=10; at the trtol=1 that the deck now uses, the two tt cases on commit 2636ea9 had not finished after 185 CPU minutes each), with the spectrum and int1's charge fit of each |
 | `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
 
-`signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`.
+`signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`, but for the rows of the longest runs, which `signoff/include/nyadel_long_runs.toml` holds and which it includes first, because signoff starts its runs in the order of the rows.
 The design is explained in `doc/`, with the review of the plan in `doc/design_review.rst`, the failures met along the way in `doc/design_notes.rst` and the long runs in `doc/long_runs.rst`.
 
 ![Drawn first integrator](doc/nyadel_int1_layout.png)
