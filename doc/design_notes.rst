@@ -539,8 +539,9 @@ CI time on a slower machine
    at all where they cut the iterations. A copy of the deck without the sequencer, for this measurement only, took
    97 CPU s: the sequencer's 650 transistors take about 40% of a whole-circuit run, still while it stands.
 
-   So the longest runs' rows now come first, from an included file, and each command bench runs its simulations
-   one at a time. ``model`` prints the harmonics of its ``isi`` record, which holds ``int1_hd2`` and ``int1_hd3``
+   So the longest runs' rows now come from an included file, which signoff reads after the specification's own
+   rows and before the project's others, and each command bench runs at most two simulations at a time: its
+   ``isi`` record beside its other runs one after another. ``model`` prints the harmonics of its ``isi`` record, which holds ``int1_hd2`` and ``int1_hd3``
    at tt and slow, and the ``isi`` bench runs at fast alone for ``int1_hd2_fast`` and ``int1_hd3_fast``. The
    ``agreement`` bench's transistor runs now use the converter core with RST and READY from sources at the
    sequencer's edges (``benches/agreement.sp``), 279 CPU s against 513 s for the ``wake`` deck at tt. At tt and

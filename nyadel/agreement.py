@@ -105,9 +105,8 @@ def main():
     try:
         jobs = [(f"wake_{index}", DECK, {"share": share}, None)
                 for index, share in enumerate(SHARES)]
-        # one simulation at a time (blocks.WORKERS): the transistor runs, then the model's blocks
-        blocks.run_all(jobs, folder, header, netlist)
-        values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES)
+        # the transistor runs go ahead of the model's blocks, beside its isi record
+        values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES, also=jobs)
         transistors, spread = measure_transistors(folder)
         models = {share: model_figures(share, values) for share in SHARES}
         figures = compare(transistors, models)

@@ -131,8 +131,8 @@ def run(name, deck, folder, header, netlist, parameters=None, post=None):
     return figures
 
 
-# signoff gives a command bench one core, as it gives a deck, so a command runs its simulations
-# one at a time, and the machine holds one ngspice run a core
+# signoff counts a command bench as one run, as it counts a deck, so a command runs its block
+# simulations one at a time (and nyadel.parameters runs isi beside them)
 WORKERS = 1
 
 

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import pathlib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -109,18 +110,22 @@ def opamp_curves(folder, figures):
     return curves
 
 
-def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES):
+def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES, also=()):
     """model.Parameters at the corner, with the block figures they came from.
 
     cycles sets the isi record's length; a shorter one serves where the harmonics do not count.
+    also holds more block jobs (name, deck, parameters, post), which run ahead of the blocks.
     """
     corner = corner or os.environ.get("SIGNOFF_CORNER", "")
     process = os.environ.get("SIGNOFF_PROCESS", "")
     folder = pathlib.Path(folder)
 
-    # one simulation at a time (blocks.WORKERS): the blocks, then isi
-    figures = blocks.run_all(BLOCKS, folder, header, netlist)
-    figures["isi"], _ = isi.run(folder / "isi", header, netlist, corner, cycles=cycles)
+    # Two simulations at a time: isi, the longest run, beside the blocks one after another
+    # (blocks.WORKERS), so that isi sets the time of the whole.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(isi.run, folder / "isi", header, netlist, corner, cycles=cycles)
+        figures = blocks.run_all([*also, *BLOCKS], folder, header, netlist)
+        figures["isi"], _ = pending.result()
 
     fullscale = float(os.environ.get("SIGNOFF_VREFP", 1.15)) - float(os.environ.get("SIGNOFF_VREFN", 0.65))
     values = build(folder, figures, process, fullscale)

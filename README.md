@@ -229,7 +229,7 @@ Items not met yet are listed in `signoff/pending`, and while any stands there no
 | `make sine` | Long run outside CI: a coherent sine at -6 and -12 dBFS over 4096 clocks on the whole circuit at tt and slow, the four cases at once (80 to 95 CPU minutes a case at trtol=10; at the trtol=1 that the deck now uses, the two tt cases on commit 2636ea9 had not finished after 185 CPU minutes each), with the spectrum and int1's charge fit of each |
 | `make crossings` | Runs each block's shortest bench at the crossed corners of `long/nyadel_crossings.toml` |
 
-`signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`, but for the rows of the longest runs, which `signoff/include/nyadel_long_runs.toml` holds and which it includes first, because signoff starts its runs in the order of the rows.
+`signoff/nyadel.limits.toml` is an exact copy of the locked corners and rows, and the project's own benches, cells, rows and faults are in `signoff/nyadel.toml`, but for the rows of the longest runs, which `signoff/include/nyadel_long_runs.toml` holds, because signoff starts its runs in the order of the rows, the specification's first and then those of an included file.
 The design is explained in `doc/`, with the review of the plan in `doc/design_review.rst`, the failures met along the way in `doc/design_notes.rst` and the long runs in `doc/long_runs.rst`.
 
 ![Drawn first integrator](doc/nyadel_int1_layout.png)
