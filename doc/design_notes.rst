@@ -487,6 +487,11 @@ The model's input gain and summing weights
    0.061 %FS at tt, slow and fast, but its swing mismatch rose to 16.8, 15.8 and 19.7%, against 13.1, 14.7 and 17.7%
    before. At fast that is 0.3 points under the 20% beyond which no agreement figure is printed: int2's peak at
    -0.4 FS is 0.556 V on the transistors against the model's 0.348 to 0.464 V. Its cause is not found yet.
+   On commit 0590502, whose agreement runs the converter core without the sequencer, ``signoff sim`` of the bench
+   at fast gave 0.575 V against 0.349 to 0.466 V (23.5%), so no agreement figure, while the sinc2 means agreed
+   within 0.0005 of full scale (-0.3986 against -0.3981, 0 against 0.0001, 0.2492 against 0.2490). The core's
+   integrators overlay the whole circuit's at tt until the bits part, so this is another draw of the same gap;
+   the row stays on the pending list until the model's int2 swing at fast is understood.
 
 Op-amp 2 near VDD at the isi bench's operating point
    With EN high at the operating point, the first ``isi`` runs at slow found op-amp 2 in reset with both outputs
