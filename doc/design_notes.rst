@@ -527,7 +527,7 @@ CI time-outs with sine records beside it
    beside it at raised priority the whole time, and the load stood near 20 on eight cores for most of an hour.
    The same benches met their time-outs in the CI run of commit 1c018b2, with nothing beside it. Every row that ran
    met its limit or is on the pending list, and the faults were caught 3 of 3. The configuration now doubles every
-   time-out (``patience = 2``). The CI run is not repeated yet.
+   time-out (``patience = 2``). The next clean-clone run is in the note "CI time on a slower machine".
 
 CI time on a slower machine
    A clean-clone run of commit 358b070, with nothing else on the machine, was stopped after 50 minutes, because
@@ -553,6 +553,22 @@ CI time on a slower machine
    +0.25 FS its integrators overlay the whole circuit's until 1.28 us, where one decision near zero parts the
    bits, and its sinc2 mean is 0.2492 against 0.2496, its integrator peaks within 5% and its D edge spread 1.19
    against 1.57 ps.
+
+   CPU time of each deck in the clean-clone CI run of commit 0501563, with eight to eleven simulations on eight
+   cores (sampled from /proc every 10 s): ``wake`` 580 to 727 s, ``wake2`` 763 to 977 s, ``por_dip`` 365 to 905 s,
+   ``powerdown`` 259 to 301 s, ``por_ramps`` 429 to 480 s, ``preload`` 650 s, ``por_dips`` 56 to 72 s, a
+   ``comparator`` sample 31 to 56 s, the agreement's core runs 269 to 365 s, ``opamp`` 340 to 411 s, the 256-clock
+   ``isi`` record 1168 to 1285 s, and the 1024-clock one 3867 to 4103 s at tt and slow and 3544 s at fast. The
+   ``isi`` records at trtol=1 are over a third of the whole, and the record at fast, which starts only once every
+   run of the specification's own rows has started (2100 s in), ends the spec check. The short power-downs at
+   slow run 10.2 us, not the 4 us that the plan asked where the rows allow, because their rows hold the mean and
+   swing over 256 clocks after the second READY.
+
+   That run took 6975 s and 743.4 CPU minutes in ``make test`` (5949 s in the macro's spec check and 1015 s in its
+   fault check), and ended ``SIGNOFF OPEN`` with every failing item on the pending list and the faults caught 3 of
+   3. It is under the 7200 s that CI allows, with little to spare on this machine, and far over the 30 minutes of
+   ``ci_time``. The next cut is the ``isi`` record's cost: a truncation tolerance between 1 and 10 that still
+   places D's rise and fall within about 1 ps, checked against the trtol=1 figures, is not tried yet.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
