@@ -120,8 +120,8 @@ def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES, also
     process = os.environ.get("SIGNOFF_PROCESS", "")
     folder = pathlib.Path(folder)
 
-    # Two simulations at a time: isi, the longest run, beside the blocks one after another
-    # (blocks.WORKERS), so that isi sets the time of the whole.
+    # Two simulations at a time: isi, the longest single run, beside the other jobs one after
+    # another (blocks.WORKERS).
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(isi.run, folder / "isi", header, netlist, corner, cycles=cycles)
         figures = blocks.run_all([*also, *BLOCKS], folder, header, netlist)
