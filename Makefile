@@ -97,9 +97,14 @@ pytest: build/nyadel_seq.spice layout
 
 signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
+# One core more than the machine has: signoff's fault check shares its cores among the three
+# faults, and with three each the int2 fault's three whole-circuit runs go at once, where two
+# cores a fault ran them in two rounds (1015 s of the fault check in the run of commit 0501563).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff-%: build/nyadel_seq.spice layout
-	@echo "== $(SIGNOFF) run signoff/$*.toml"
-	@$(SIGNOFF) run signoff/$*.toml
+	@echo "== $(SIGNOFF) run signoff/$*.toml -j $(SIGNOFF_JOBS)"
+	@$(SIGNOFF) run signoff/$*.toml -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build

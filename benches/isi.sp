@@ -59,19 +59,16 @@ xquant vdd 0 qp qn gclk en d db dout nyadel_quant
 rleak1p x1p int1p {leak1}
 rleak1n x1n int1n {leak1}
 
-* summing node load
-* A second quantizer on its own clock gate samples the real SUMP and SUMN, so the summing node
-* carries the comparator's kickback as in the loop. Its decisions drive nothing.
-xload_gate clk en 0 0 vdd vdd load_clk sky130_fd_sc_hd__dlclkp_1
-xload vdd 0 sump sumn load_clk en load_d load_db load_dout nyadel_quant
-cload_d load_d 0 70f
-cload_db load_db 0 70f
+* No comparator samples SUMP and SUMN: its kickback would reach int1 only through the summing
+* resistors at int1's output, which op-amp 1 drives, and not at int1's virtual ground. At slow
+* over 256 clocks, a second quantizer there moved isi_per_transition by 0.2%, int1_cubic by 0.7%
+* and each harmonic by 0.5 dB or less, and took 39% more CPU (design note "isi record without a
+* second quantizer").
 
 * wire loads as at the top level
 cw_d d 0 25f
 cw_db db 0 25f
 cw_gclk gclk 0 15f
-cw_load_clk load_clk 0 15f
 cw_rst rst 0 15f
 cw_int1p int1p 0 20f
 cw_int1n int1n 0 20f
