@@ -105,7 +105,7 @@ def main():
     try:
         jobs = [(f"wake_{index}", DECK, {"share": share}, None)
                 for index, share in enumerate(SHARES)]
-        # the transistor runs go ahead of the model's blocks, beside its isi record
+        # the transistor runs go after the isi record, ahead of the model's blocks
         values, _ = parameters.extract(folder, header, netlist, cycles=ISI_CYCLES, also=jobs)
         transistors, spread = measure_transistors(folder)
         models = {share: model_figures(share, values) for share in SHARES}

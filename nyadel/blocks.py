@@ -132,7 +132,7 @@ def run(name, deck, folder, header, netlist, parameters=None, post=None):
 
 
 # signoff counts a command bench as one run, as it counts a deck, so a command runs its block
-# simulations one at a time (and nyadel.parameters runs isi beside them)
+# simulations one at a time (and nyadel.parameters runs isi ahead of them)
 WORKERS = 1
 
 

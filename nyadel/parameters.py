@@ -4,7 +4,6 @@ import json
 import math
 import os
 import pathlib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -114,18 +113,19 @@ def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES, also
     """model.Parameters at the corner, with the block figures they came from.
 
     cycles sets the isi record's length; a shorter one serves where the harmonics do not count.
-    also holds more block jobs (name, deck, parameters, post), which run ahead of the blocks.
+    also holds more block jobs (name, deck, parameters, post), which run after the isi record and
+    ahead of the blocks.
     """
     corner = corner or os.environ.get("SIGNOFF_CORNER", "")
     process = os.environ.get("SIGNOFF_PROCESS", "")
     folder = pathlib.Path(folder)
 
-    # Two simulations at a time: isi, the longest single run, beside the other jobs one after
-    # another (blocks.WORKERS).
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(isi.run, folder / "isi", header, netlist, corner, cycles=cycles)
-        figures = blocks.run_all([*also, *BLOCKS], folder, header, netlist)
-        figures["isi"], _ = pending.result()
+    # One simulation at a time, as signoff counts a command as one run: the isi record, then the
+    # other jobs (blocks.WORKERS). With isi beside them, CI ran up to 14 simulations on eight cores
+    # (design note "CI time on a slower machine").
+    record_figures, _ = isi.run(folder / "isi", header, netlist, corner, cycles=cycles)
+    figures = blocks.run_all([*also, *BLOCKS], folder, header, netlist)
+    figures["isi"] = record_figures
 
     fullscale = float(os.environ.get("SIGNOFF_VREFP", 1.15)) - float(os.environ.get("SIGNOFF_VREFN", 0.65))
     values = build(folder, figures, process, fullscale)
