@@ -567,8 +567,50 @@ CI time on a slower machine
    That run took 6975 s and 743.4 CPU minutes in ``make test`` (5949 s in the macro's spec check and 1015 s in its
    fault check), and ended ``SIGNOFF OPEN`` with every failing item on the pending list and the faults caught 3 of
    3. It is under the 7200 s that CI allows, with little to spare on this machine, and far over the 30 minutes of
-   ``ci_time``. The next cut is the ``isi`` record's cost: a truncation tolerance between 1 and 10 that still
-   places D's rise and fall within about 1 ps, checked against the trtol=1 figures, is not tried yet.
+   ``ci_time``; CI on commit db70bd7, whose runs were the same, did not finish within its 7200 s.
+
+   A truncation tolerance between 1 and 10 saves no time on the ``isi`` record (trtol=3 took 2971 and 3276 CPU s
+   over 1024 clocks at tt and slow, about what trtol=1 takes) and moves its figures (note "isi record without a
+   second quantizer"). Leaving out the bench's second quantizer took 28% off the record's CPU time. Commit 738824e
+   did that and also gave signoff one core more than the machine (``-j 9``), so that the fault check, which
+   shares the cores among its three faults, runs the int2 fault's three ``wake`` runs at once. Its clean-clone
+   run took 7740 s and 835.0 CPU minutes in ``make test``: 6375 s in the macro's spec check, and 1354 s in the
+   fault check, whose last 1320 s ran beside the next commit's CI. The whole-circuit runs took 20 to 50% more
+   CPU time than in the run of 0501563 (``wake`` 720 to 965 s, ``wake2`` 758 to 1120 s, ``por_dip`` 977 to
+   1207 s, ``por_ramps`` 610 to 713 s), and the load averaged 9.1 to 14.5 over each 500 s of the first 3500 s,
+   against 8.1 to 12.5: the ninth run, beside the ``model`` and ``agreement`` commands that each ran their
+   ``isi`` record beside their other runs, loaded the machine further past its cores. Whether the machine itself
+   ran slower that day was not measured. The ``isi`` record at fast started 2557 s in and took 3161 CPU s, against 2313 s with
+   six or seven simulations on the machine, and ended the spec check. The verdicts and figures were those of the
+   run of 0501563 within the ``isi`` record's change (model 65.0 dB at slow and 70.4 dB at tt, agreement 0.012
+   and 0.024 %FS at tt and slow, 21.3% swing mismatch at fast, D edges at most 4.77 ps).
+
+   Commit fefe780 runs the ``model`` and ``agreement`` commands one simulation at a time, the ``isi`` record
+   first, so that signoff's count of runs is the count of simulations, and keeps ``-j 9``. Its clean-clone CI run
+   had not ended when this note was written, so its time is not known here.
+
+isi record without a second quantizer
+   The ``isi`` bench had a second quantizer on its own clock gate sampling SUMP and SUMN, for the comparator's
+   kickback on the summing node. Its kickback reaches int1 only through the summing resistors at int1's output,
+   which op-amp 1 drives, and not at int1's virtual ground. Over 256 clocks at slow (runs after commit db70bd7 on
+   the netlists of CI run 0501563, three or four simulations on eight cores), the bench without it read 1.081e-3
+   of full scale times a clock per transition against 1.083e-3, a cubic term of 5.08e-3 against 5.05e-3, -68.6
+   against -68.8 dBc of second harmonic and -69.9 against -69.4 dBc of third, and took 979 CPU s against 1361 s:
+   the second comparator, regenerating on the small summing-node signal, cost 39% more. It is left out. Over 1024
+   clocks the bench without it read, at tt, slow and fast, 2.71e-4, 1.017e-3 and 2.40e-4 per transition (2.90e-4,
+   1.032e-3 and 2.29e-4 with it, in CI run 0501563), cubic terms of 3.30e-3, 4.49e-3 and 2.23e-3 (3.36e-3, 4.37e-3
+   and 2.21e-3), -84.4, -69.2 and -87.3 dBc of second harmonic (-84.3, -68.5, -87.7) and -73.4, -71.4 and -75.3 dBc
+   of third (-73.1, -72.8, -75.5), in 2307 to 2467 CPU s each with six or seven simulations on the machine.
+
+   These differences lie inside the spread that the solver's own settings give. At trtol=3 the bench with the
+   second quantizer read 2.23e-4 per transition at tt and -89.8 dBc of second harmonic (2.90e-4 and -84.3 dBc at
+   trtol=1), and at slow 1.013e-3, a cubic term of 5.15e-3 and -70.3 dBc of third harmonic (1.032e-3, 4.37e-3 and
+   -72.8 dBc); at trtol=10, 1.02e-4 at tt and, at slow, 1.216e-3, 5.48e-3 and -69.7 dBc. A 2 ns step limit in
+   place of 1 ns moved the 256-clock figures at slow by 20% (8.6e-4 per transition, cubic 4.04e-3). So int1's
+   harmonic figures are known to a dB or two, and its per-transition term to some 20%, not better; no run at a
+   tolerance below 1 has shown where they converge. Neither trtol=3 nor the longer step saved time: the 1024-clock
+   runs at trtol=3 took 2971 and 3276 CPU s at tt and slow, and the step limit saved 2% (the steps are 10 to 20 ps
+   wide for about 1.5 ns after each clock edge, which the tolerance barely moves).
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:

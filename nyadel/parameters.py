@@ -121,7 +121,7 @@ def extract(folder, header, netlist, corner=None, cycles=isi.RECORD_CYCLES, also
     folder = pathlib.Path(folder)
 
     # One simulation at a time, as signoff counts a command as one run: the isi record, then the
-    # other jobs (blocks.WORKERS). With isi beside them, CI ran up to 14 simulations on eight cores
+    # other jobs (blocks.WORKERS). With isi beside them, the load in CI reached 14.5 on eight cores
     # (design note "CI time on a slower machine").
     record_figures, _ = isi.run(folder / "isi", header, netlist, corner, cycles=cycles)
     figures = blocks.run_all([*also, *BLOCKS], folder, header, netlist)

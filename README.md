@@ -206,7 +206,7 @@ The short power-downs and the DAC edge rows came with commit 761697a. Their figu
 | Second wake after 50 and 150 ns off: common-mode error int1 / int2, load gate (project rows) | 50 mV, 5 mV | 33.0 / 9.2 mV, 1.52 mV | slow | extracted int1 |
 | D edge spread after the falling clock, rms, in wake, wake2, preload, por_dip and powerdown (project rows) | at most 5 ps | 4.77 ps (powerdown) | slow | extracted int1 |
 
-The clean-clone run of `.ci/run` on commit 0501563 (6975 s and 743.4 CPU minutes in `make test`, on a machine about 2.3 times slower per run than that of the tables above) ended `SIGNOFF OPEN`, with the faults 3 of 3. In it the model reads 65.0 dB of peak SNDR at slow and 69.8 dB at tt, the agreement 0.024 %FS at tt and slow with swing mismatches of 8.3 and 15.1%, and no agreement figure at fast, where int2 swings 23.5% past the model's range (on the pending list); int1's charge error carries -84.3, -68.5 and -87.7 dBc of second harmonic and -73.1, -72.8 and -75.5 dBc of third at tt, slow and fast; the D edge spread is at most 4.77 ps (powerdown at slow) and 1.69 ps in the agreement's runs.
+The clean-clone run of `.ci/run` on commit 738824e (7740 s and 835.0 CPU minutes in `make test`, on a machine about 2.3 times slower per run than that of the tables above, with the next commit's CI beside its last 1320 s) ended `SIGNOFF OPEN`, with the faults 3 of 3. In it the model reads 65.0 dB of peak SNDR at slow and 70.4 dB at tt, the agreement 0.012 and 0.024 %FS at tt and slow with swing mismatches of 8.0 and 15.2%, and no agreement figure at fast, where int2 swings 21.3% past the model's range (on the pending list); int1's charge error carries -84.4, -69.2 and -87.3 dBc of second harmonic and -73.4, -71.4 and -75.3 dBc of third at tt, slow and fast; the D edge spread is at most 4.77 ps (powerdown at slow) and 1.69 ps in the agreement's runs. That commit's `isi` bench has no second quantizer on the summing node; the figures of the run of commit 0501563, with it, were within the spread that the solver's tolerance gives (`doc/design_notes.rst`).
 
 The drawn first integrator's own configuration, `signoff/nyadel_int1.toml`, ended `SIGNOFF PASS` in the same run: zero DRC errors in KLayout and Magic, an LVS match, 4.35 pF of extracted wiring capacitance, and its phase margin alone at the bias block's current.
 The peak SNDR at slow and int1's charge-error rows are not met. The model reads them from int1's own charge errors, about 1.2e-3 of full scale times a clock at each DAC1 transition and an odd error in the cube of the input, which the drawn cell's asymmetry and op-amp 1's handling of each DAC step set, and it agrees with the transistor sine records at slow within 1.6 dB (`doc/long_runs.rst`).
