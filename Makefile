@@ -100,6 +100,7 @@ signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 # One core more than the machine has: signoff's fault check shares its cores among the three
 # faults, and with three each the int2 fault's three whole-circuit runs go at once, where two
 # cores a fault ran them in two rounds (1015 s of the fault check in the run of commit 0501563).
+# The ninth run loads the spec check more: design note "CI time on a slower machine".
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 signoff-%: build/nyadel_seq.spice layout

@@ -569,8 +569,9 @@ CI time on a slower machine
    3. It is under the 7200 s that CI allows, with little to spare on this machine, and far over the 30 minutes of
    ``ci_time``; CI on commit db70bd7, whose runs were the same, did not finish within its 7200 s.
 
-   A truncation tolerance between 1 and 10 saves no time on the ``isi`` record (trtol=3 took 2971 and 3276 CPU s
-   over 1024 clocks at tt and slow, about what trtol=1 takes) and moves its figures (note "isi record without a
+   A truncation tolerance between 1 and 10 saved no time that was seen on the ``isi`` record (trtol=3 took 2971
+   and 3276 CPU s over 1024 clocks at tt and slow with four simulations on the machine; trtol=1 was not timed
+   under the same load) and moves its figures (note "isi record without a
    second quantizer"). Leaving out the bench's second quantizer took 28% off the record's CPU time. Commit 738824e
    did that and also gave signoff one core more than the machine (``-j 9``), so that the fault check, which
    shares the cores among its three faults, runs the int2 fault's three ``wake`` runs at once. Its clean-clone
@@ -608,9 +609,10 @@ isi record without a second quantizer
    -72.8 dBc); at trtol=10, 1.02e-4 at tt and, at slow, 1.216e-3, 5.48e-3 and -69.7 dBc. A 2 ns step limit in
    place of 1 ns moved the 256-clock figures at slow by 20% (8.6e-4 per transition, cubic 4.04e-3). So int1's
    harmonic figures are known to a dB or two, and its per-transition term to some 20%, not better; no run at a
-   tolerance below 1 has shown where they converge. Neither trtol=3 nor the longer step saved time: the 1024-clock
-   runs at trtol=3 took 2971 and 3276 CPU s at tt and slow, and the step limit saved 2% (the steps are 10 to 20 ps
-   wide for about 1.5 ns after each clock edge, which the tolerance barely moves).
+   tolerance below 1 has shown where they converge. Neither was seen to save time: the 1024-clock runs at trtol=3
+   took 2971 and 3276 CPU s at tt and slow with four simulations on the machine (trtol=1 was not timed under the
+   same load), and the 256-clock run with the 2 ns step limit took 994 CPU s against 979 s with 1 ns. The steps
+   are 10 to 20 ps wide for about 1.5 ns after each clock edge, where the step limit does not bind.
 
 Budgets of the plan not met yet
    These misses break no row of the specification so far, and each was measured on the block's own benches:
