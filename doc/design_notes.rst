@@ -157,6 +157,16 @@ Power-on reset trip under mismatch
    the trip shows PORB for 0.24 us at tt (1.60 V) and 0.35 us at slow (1.66 V), against 0.33 and 0.75 us before.
    The detector draws 1.0 uA at tt and 1.3 uA at fast while EN is high.
 
+PORB dropped after an enable at 1.71 V
+   An enable at a settled 1.71 V supply dropped PORB for 0.35 to 0.95 us at tt, ss and ff and at every temperature
+   but -40 C at ss (the ``por_enable`` bench on the detector of commit a05b7b5), and the whole circuit at ss, 85 C
+   and 1.71 V became ready 2.97 us after EN (``wake`` at those settings). The mirror diode carries no current while
+   EN is low, so MIR starts near VDD (1.59 V at ss and 85 C) and slews down on the pair's current for about a
+   microsecond. At 1.71 V the string settles only 14 to 18 mV above VCM, and the pair puts some 40% of its tail
+   into OUTC while the load above it is still off. OUTC falls to the tail node, the level inverter reads a low
+   supply, and the hysteresis switch holds that reading until the mirror has settled. At 1.8 V the pair wins, and
+   at the slow corner's -40 C OUTC only dips to 1.16 V, so no row at the specification's corners saw it.
+
 Reset released late after EN at slow
    The first detector's divider charged from 0 V through 0.9 MOhm with 13 mV of overdrive, which delayed PORB by
    several hundred nanoseconds after EN. The enable switch moved to the bottom of the string, and the comparator's

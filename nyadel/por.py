@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from nyadel import wake
-from nyadel.waveform import MeasurementError, crossings, report, value_at
+from nyadel.waveform import MeasurementError, crossings, report, value_at, window_peak
 
 GRACE_CYCLES = 4
 RESET_CYCLES = 42
@@ -19,6 +19,9 @@ DETECTOR_CASES = ("trip", "slow", "mid", "short")
 RAMP_CASES = {"ramp": True, "short": None, "late": None}
 DIP_CASES = {"dips": True}
 CIRCUIT_COLUMNS = wake.COLUMNS + ("porb",)
+ENABLES = 2
+# grid on which PORB's low time is counted
+LOW_STEP = 0.1e-9
 
 # The wake rows' limits of the specification, which the return from a dip must meet too
 MEAN_LIMIT_PCT = 2.0
@@ -125,6 +128,32 @@ def measure_detector(columns):
             "trip_with_step_v": 2 * rise_trip - fall_trip, "invalid": invalid}
 
 
+def low_time(time, margin, start, stop):
+    """Time within start to stop that margin spends below zero."""
+    grid = np.arange(start, stop, LOW_STEP)
+    return float(np.count_nonzero(np.interp(grid, time, margin) < 0) * LOW_STEP)
+
+
+def window_low(time, value, start, stop):
+    return -window_peak(time, -value, start, stop)
+
+
+def measure_enable(columns):
+    """Longest time PORB spends low in one enable, from EN's rise to its next fall, and the
+    comparator output's lowest level while enabled."""
+    time, vdd = columns["time"], columns["vdd"]
+    rises, falls = edges(time, vdd, columns["en"])
+    if len(rises) < ENABLES:
+        raise MeasurementError(f"EN rises {len(rises)} times, not {ENABLES}")
+    worst, lowest = 0.0, np.inf
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if len(later) else time[-1]
+        worst = max(worst, low_time(time, logic_margin(vdd, columns["porb"]), rise, stop))
+        lowest = min(lowest, window_low(time, columns["outc"], rise, stop))
+    return {"porb_low_us": worst * 1e6, "comparator_low_v": lowest}
+
+
 def measure_logic(columns, cases):
     time = columns["time"]
     period = clock_period(time, columns["clock"], columns["clock"].max() / 2)
@@ -185,6 +214,7 @@ BENCHES = {
     "detector": ("por.txt", measure_detector,
                  ("time",) + tuple(f"{kind}_{case}" for case in DETECTOR_CASES
                                    for kind in ("vdd", "porb"))),
+    "enable": ("por_enable.txt", measure_enable, ("time", "vdd", "en", "porb", "outc")),
     "ramps": ("por_ramps.txt", lambda columns: measure_logic(columns, RAMP_CASES),
               logic_columns(RAMP_CASES)),
     "dips": ("por_dips.txt", lambda columns: measure_logic(columns, DIP_CASES),

@@ -74,6 +74,60 @@ def test_swapped_porb_fails():
         por.measure_detector(columns)
 
 
+def enable_columns(lows=()):
+    """EN high from 0.5 to 3.5 us and from 3.55 us, with PORB low over each (start, stop)."""
+    time = np.arange(0, 6.55e-6, STEP)
+    en = step(time, 0.5e-6, 0.0, VDD) - step(time, 3.5e-6, 0.0, VDD) + step(time, 3.55e-6, 0.0, VDD)
+    porb = np.full_like(time, VDD)
+    for start, stop in lows:
+        porb -= pulse(time, start, stop, VDD)
+    return {"time": time, "vdd": np.full_like(time, VDD), "en": en, "porb": porb,
+            "outc": np.full_like(time, VDD)}
+
+
+def test_enable_that_keeps_porb_high_reads_zero():
+    assert por.measure_enable(enable_columns())["porb_low_us"] == 0
+
+
+@pytest.mark.parametrize("lows", [((0.8e-6, 1.6e-6), (3.8e-6, 4.1e-6)),
+                                  ((0.8e-6, 1.1e-6), (3.8e-6, 4.6e-6))])
+def test_enable_low_time_is_the_longer_one(lows):
+    figures = por.measure_enable(enable_columns(lows))
+    assert figures["porb_low_us"] == pytest.approx(0.8, abs=2e-3)
+
+
+@pytest.mark.parametrize("first,second", [(0.6, 1.2), (1.2, 0.6)])
+def test_comparator_low_point_is_the_lower_one_while_enabled(first, second):
+    columns = enable_columns()
+    time = columns["time"]
+    columns["outc"] = (VDD - pulse(time, 1.0e-6, 1.1e-6, VDD - first)
+                       - pulse(time, 4.0e-6, 4.1e-6, VDD - second) - pulse(time, 0.1e-6, 0.4e-6, VDD))
+    assert por.measure_enable(columns)["comparator_low_v"] == pytest.approx(0.6)
+
+
+def test_porb_low_while_en_is_low_does_not_count():
+    figures = por.measure_enable(enable_columns([(0.1e-6, 0.5e-6), (3.5e-6, 3.55e-6)]))
+    assert figures["porb_low_us"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_porb_low_past_the_last_enable_counts_to_the_end():
+    figures = por.measure_enable(enable_columns([(6.0e-6, 7e-6)]))
+    assert figures["porb_low_us"] == pytest.approx(0.55, abs=2e-3)
+
+
+def test_enable_run_with_one_enable_fails():
+    columns = enable_columns()
+    columns["en"] = step(columns["time"], 0.5e-6, 0.0, VDD)
+    with pytest.raises(MeasurementError):
+        por.measure_enable(columns)
+
+
+def test_enable_table_without_porb_fails(tmp_path, monkeypatch):
+    (tmp_path / "por_enable.txt").write_text("time vdd en outc\n0 1.8 0 1.8\n1e-6 1.8 1.8 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert por.main(["enable"]) == 1
+
+
 def logic_trace(porb_rise, ready_rise, dip=None, ready_fall=None):
     """Supply, PORB and READY of one case, with an optional dip to 0.7 V."""
     time = np.arange(0, 5.3e-6, STEP)
