@@ -4,9 +4,9 @@
 
 * supply divider
 * The trip is VCM times the string's ratio, so the string repeats one unit (72 kOhm,
-* 0.35 x 72 um) to hold that ratio over the resistor corners. The rising trip is 1.688 V at
+* 0.35 x 72 um) to hold that ratio over the resistor corners. The rising trip is 1.689 V at
 * slow. While the output is high RH adds 0.2 of a unit, which takes the falling trip about
-* 13 mV lower. About 0.7 uA at 1.8 V: the units are short so that DIV, behind the comparator's
+* 10 mV lower. About 0.7 uA at 1.8 V: the units are short so that DIV, behind the comparator's
 * gate, follows the supply within a few hundred ns.
 xrt1 VDD T1 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrt2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.35 l=72
@@ -40,33 +40,42 @@ xrb14 B13 B14 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb15 B14 B15 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb16 B15 B16 VSS sky130_fd_pr__res_high_po w=0.35 l=72
 xrb17 B16 TRIM VSS sky130_fd_pr__res_high_po w=0.35 l=72
-* trim, about 8 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
-xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=12.2
+* trim, about 4 mV down, to centre the slow corner's trip between 1.68 V and 1.71 V less a step
+xrtrim TRIM HYS VSS sky130_fd_pr__res_high_po w=0.35 l=6.6
 xrh HYS BOTTOM VSS sky130_fd_pr__res_high_po w=0.35 l=14.1
 * shorts RH while the supply is below the trip
 xmhys HYS BELOW BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The switch sits at the bottom, so the string floats up to VDD while EN is low and DIV starts
 * above VCM. Otherwise DIV would have to charge up through 0.55 MOhm on every enable, and at
 * slow, 24 mV above the trip, that held PORB low for several hundred ns. The price: an enable
-* at a supply below the trip shows PORB high until DIV has fallen below VCM, 0.24 us at tt
-* (1.60 V) and 0.35 us at slow (1.66 V), well inside the 43 clocks before RST falls.
+* at a supply below the trip shows PORB high until DIV has fallen below VCM and the mirror has
+* settled, 0.3 us at 1.60 V, well inside the 43 clocks before RST falls.
 * a few kOhm against 2.3 MOhm
 xmdivon BOTTOM EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator, DIV against VCM
 * Once enabled, a comparator with no tail current or no mirror headroom lets OUTC fall, so it
 * reads a low supply.
-* 32 um2 pair: its threshold mismatch sets most of the trip's 2.4 mV sigma at slow, and its
+* 32 um2 pair: its threshold mismatch sets most of the trip's 2.7 mV sigma at slow, and its
 * gate on DIV is what the string must charge
 xmin1 MIR DIV TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmin2 OUTC VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C; long and narrow, so
-* their gm is a fraction of the pair's and their mismatch counts little
-xmld1 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmld2 OUTC MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail, about 0.25 uA from the 0.35 V left under VCM
+* low threshold leaves the pair its drain headroom at 1.4 V, ss, -40 C; long, so their gm is
+* a fraction of the pair's and their mismatch counts little
+xmld1 D1 MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmld2 OUTC MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mirror must settle from below, where the diode has current to spare and OUTC reads a
+* good supply. From above it slews on the pair's current alone, and at 1.71 V OUTC falls
+* meanwhile and trips BELOW. So MIR waits at VCM while EN is low, and the diode closes through
+* a switch in its drain, because closed at VCM it would draw the diode's full current.
+xmdiode D1 ENB MIR VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpreset MIR ENB VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmenn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail, about 1 uA from the 0.35 V left under VCM, so the mirror's 0.35 pF of gate settles in
+* about 0.1 us
 xmtail TAIL EN TSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrtail TSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1500
+xrtail TSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=375
 * holds OUTC high while disabled, so the comparator starts out reading a good supply
 xmpre OUTC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
