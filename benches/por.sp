@@ -23,14 +23,23 @@ xpor_mid vdd_mid 0 vcm vdd_mid porb_mid nyadel_por
 vvdd_short vdd_short 0 pwl(0 0 100u 1.55)
 xpor_short vdd_short 0 vcm vdd_short porb_short nyadel_por
 
+* 100 us ramp with EN tied to the supply and VCM rising with it, as from a VCM source on the
+* same rail: the detector then has no reference, and PORB is released by the RC delay alone
+vvdd_vcmramp vdd_vcmramp 0 pwl(0 0 100u {vdd})
+vvcm_vcmramp vcm_vcmramp_src 0 pwl(0 0 100u {vdd / 2})
+rcm_vcmramp vcm_vcmramp_src vcm_vcmramp 50
+xpor_vcmramp vdd_vcmramp 0 vcm_vcmramp vdd_vcmramp porb_vcmramp nyadel_por
+
 cporb_trip porb_trip 0 5f
 cporb_slow porb_slow 0 5f
 cporb_mid porb_mid 0 5f
 cporb_short porb_short 0 5f
+cporb_vcmramp porb_vcmramp 0 5f
 
 .control
 set num_threads=1
-save v(vdd_trip) v(porb_trip) v(vdd_slow) v(porb_slow) v(vdd_mid) v(porb_mid) v(vdd_short) v(porb_short) i(vvdd_slow)
+save v(vdd_trip) v(porb_trip) v(vdd_slow) v(porb_slow) v(vdd_mid) v(porb_mid) v(vdd_short) v(porb_short) v(vdd_vcmramp) v(porb_vcmramp)
++ i(vvdd_slow)
 tran 10n 500u 0 50n
 meas tran supply_a avg i(vvdd_slow) from=110u to=120u
 let enabled_ua = -supply_a * 1e6
@@ -43,8 +52,11 @@ let vdd_mid = v(vdd_mid)
 let porb_mid = v(porb_mid)
 let vdd_short = v(vdd_short)
 let porb_short = v(porb_short)
+let vdd_vcmramp = v(vdd_vcmramp)
+let porb_vcmramp = v(porb_vcmramp)
 set wr_singlescale
 set wr_vecnames
 wrdata por.txt vdd_trip porb_trip vdd_slow porb_slow vdd_mid porb_mid vdd_short porb_short
++ vdd_vcmramp porb_vcmramp
 .endc
 .end

@@ -13,7 +13,7 @@ RESET_CYCLES = 42
 # that keeps its count through such a dip shows up as a READY rise too soon after PORB.
 LOGIC_SUPPLY = 0.9
 
-DETECTOR_CASES = ("trip", "slow", "mid", "short")
+DETECTOR_CASES = ("trip", "slow", "mid", "short", "vcmramp")
 # case: whether READY must rise again after every release (True), may (False) or must never
 # rise (None), as on a supply that never enters the range
 RAMP_CASES = {"ramp": True, "short": None, "late": None}
@@ -117,6 +117,15 @@ def clock_period(time, clock, level):
     return float(np.median(np.diff(rises)))
 
 
+def final_release(time, vdd, porb):
+    """Supply at PORB's last rise, after which it stays high."""
+    margin = porb - vdd / 2
+    rises = crossings(time, margin, 0.0, rising=True)
+    if len(rises) == 0 or margin[-1] <= 0:
+        raise MeasurementError("PORB is not released for good")
+    return float(value_at(time, vdd, rises[-1]))
+
+
 def measure_detector(columns):
     time = columns["time"]
     rise_trip, fall_trip = trip_levels(time, columns["vdd_trip"], columns["porb_trip"])
@@ -125,7 +134,8 @@ def measure_detector(columns):
     invalid += int(short_invalid(time, columns["vdd_short"], columns["porb_short"]))
     return {"rise_trip_v": rise_trip, "fall_trip_v": fall_trip,
             "hysteresis_v": rise_trip - fall_trip,
-            "trip_with_step_v": 2 * rise_trip - fall_trip, "invalid": invalid}
+            "trip_with_step_v": 2 * rise_trip - fall_trip, "invalid": invalid,
+            "release_vcm_ramp_v": final_release(time, columns["vdd_vcmramp"], columns["porb_vcmramp"])}
 
 
 def low_time(time, margin, start, stop):

@@ -36,9 +36,12 @@ def detector_columns(rise_trip=1.68, fall_trip=1.665, short_top=1.55):
     porb_mid = np.where(vdd_mid >= rise_trip + 0.01, vdd_mid, 0.0)
     vdd_short = np.interp(time, [0, 100e-6, 350e-6], [0, short_top, short_top])
     porb_short = np.where(vdd_short >= rise_trip, vdd_short, 0.0)
+    vdd_vcmramp = vdd_slow
+    porb_vcmramp = np.where(vdd_vcmramp >= 0.9, vdd_vcmramp, 0.0)
     return {"time": time, "vdd_trip": vdd_trip, "porb_trip": porb_trip, "vdd_slow": vdd_slow,
             "porb_slow": porb_slow, "vdd_mid": vdd_mid, "porb_mid": porb_mid,
-            "vdd_short": vdd_short, "porb_short": porb_short}
+            "vdd_short": vdd_short, "porb_short": porb_short,
+            "vdd_vcmramp": vdd_vcmramp, "porb_vcmramp": porb_vcmramp}
 
 
 def test_trip_levels_known_answer():
@@ -48,6 +51,24 @@ def test_trip_levels_known_answer():
     assert figures["hysteresis_v"] == pytest.approx(0.015, abs=1e-3)
     assert figures["trip_with_step_v"] == pytest.approx(1.695, abs=2e-3)
     assert figures["invalid"] == 0
+
+
+def test_release_without_vcm_known_answer():
+    assert por.measure_detector(detector_columns())["release_vcm_ramp_v"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_release_without_vcm_is_the_last_rise():
+    columns = detector_columns()
+    vdd = columns["vdd_vcmramp"]
+    columns["porb_vcmramp"] = np.where((vdd >= 1.2) | ((vdd >= 0.5) & (vdd < 0.6)), vdd, 0.0)
+    assert por.measure_detector(columns)["release_vcm_ramp_v"] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_release_without_vcm_that_ends_low_fails():
+    columns = detector_columns()
+    columns["porb_vcmramp"] = np.where(columns["vdd_vcmramp"] >= 0.9, 0.0, columns["vdd_vcmramp"])
+    with pytest.raises(MeasurementError):
+        por.measure_detector(columns)
 
 
 def test_short_ramp_that_releases_is_invalid():
