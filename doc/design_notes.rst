@@ -153,9 +153,9 @@ Power-on reset trip under mismatch
    string of 72 kOhm units (about 0.7 uA, a third less resistance behind DIV), 13 mV of step and a trim that
    lowers the trip about 5 mV more: sigma 2.4 mV over 20 samples at slow, with the rising trip from
    1.682 to 1.693 V and the trip plus a step at most 1.706 V (rows ``por_trip_mismatch`` and
-   ``por_trip_step_mismatch``). PORB now returns 0.33 us after a dip at tt and 0.5 us at slow, and an enable below
-   the trip shows PORB for 0.24 us at tt (1.60 V) and 0.35 us at slow (1.66 V), against 0.33 and 0.75 us before.
-   The detector draws 1.0 uA at tt and 1.3 uA at fast while EN is high.
+   ``por_trip_step_mismatch``). That detector returned PORB 0.33 us after a dip at tt and 0.5 us at slow, an enable
+   below the trip showed PORB for 0.24 us at tt (1.60 V) and 0.35 us at slow (1.66 V), against 0.33 and 0.75 us
+   before, and it drew 1.0 uA at tt and 1.3 uA at fast while EN was high. Its mirror is changed in the next note.
 
 PORB dropped after an enable at 1.71 V
    An enable at a settled 1.71 V supply dropped PORB for 0.35 to 0.95 us at tt, ss and ff and at every temperature
@@ -166,6 +166,28 @@ PORB dropped after an enable at 1.71 V
    into OUTC while the load above it is still off. OUTC falls to the tail node, the level inverter reads a low
    supply, and the hysteresis switch holds that reading until the mirror has settled. At 1.8 V the pair wins, and
    at the slow corner's -40 C OUTC only dips to 1.16 V, so no row at the specification's corners saw it.
+
+   Loads at L = 4 um in place of 20 um would settle several times faster, but with a fifth of the area their threshold
+   mismatch would about double their share of the trip's sigma, so they were not run. Holding the mirror's gate at
+   VSS in power-down, behind a switch in the diode's gate, started the mirror from below and kept PORB high, but the
+   gate's rise from 0 V lifted OUTC 0.35 V above VDD through the loads' channel capacitance. Pulling MIR itself low
+   opened a path from OUTC through both halves of the pair, 17 to 19 uA in power-down. The mirror now waits at VCM
+   while EN is low, and the diode closes through a switch in its drain, so after an enable it settles from below and
+   OUTC stays within 70 mV of VDD. From below, though, an enable at 1.66 V at slow was only seen 1.06 us after EN,
+   because the pair drags MIR down while DIV falls from VDD and the mirror's 0.35 pF then recovers at 0.12 uA. The
+   tail went from 0.25 to 1 uA and the loads to 2 by 10 um (the same area and overdrive, four times the gm), which
+   sees that enable in 0.53 us at -40 C and 0.61 us at 85 C and one at 1.60 V in 0.3 us (``por_ramps``). The faster
+   comparator reads the bench's crawl with less lag, so the step fell from 13 to 10 mV and the trip by 2 mV, and the
+   lowest of 20 samples at slow read 1.6797 V against 1.68 V. The trim was shortened from 12.2 to 6.6 um: the rising
+   trip is 1.689 V at tt and slow and 1.688 V at fast, from 1.683 to 1.695 V over 20 samples at slow (sigma 2.7 mV),
+   with the trip plus a step at most 1.706 V. Every ``por_enable`` run at 1.71, 1.8 and 1.89 V and -40, 27 and 85 C
+   holds PORB high, as do the 20 samples at slow, cold and hot, whose comparator output stays at 1.54 V or above.
+   The whole circuit became ready 1.470 us after EN at 1.71 V and 85 C at tt, slow and fast, PORB returns 0.10 to
+   0.32 us after a dip, and the power-down current at fast stayed at 0.91 uA. The detector draws 1.6 uA at tt and
+   2.1 uA at fast while EN is high. These figures come from ``signoff sim`` runs of commit 183d103's circuit, and
+   those of the trials and of the enables at 1.66 and 1.68 V from the ``por_enable`` deck run by hand with those
+   circuits and supplies. An enable within a few millivolts of the falling trip is decided slowly: at 1.68 V at slow
+   PORB fell 1.6 us after EN (2.5 us at 85 C), after READY, on a supply at which the whole circuit still converts.
 
 Reset released late after EN at slow
    The first detector's divider charged from 0 V through 0.9 MOhm with 13 mV of overdrive, which delayed PORB by

@@ -161,5 +161,9 @@ key stands in ``signoff/pending``.
      - Serious
      - Locate it with bench-only variants of ``isi``, then reduce it in the circuit (a larger C1 with the weights rescaled, a wider linear range at op-amp 1's input, or a faster op-amp 1).
      - the ``isi`` record (rows ``int1_hd3`` and ``int1_hd3_fast``, -80 dBc at every corner) reads -72.9, -70.1 and -76.2 dBc at tt, slow and fast; the circuit change is not built yet.
+   * - An enable at 1.71 V dropped PORB for up to 0.95 us, so READY came 2.97 us after EN at ss, 85 C.
+     - Serious
+     - The mirror waits at VCM in power-down and settles from below.
+     - ``por_enable`` at every crossing, its mismatch row, and ``wake`` at 1.71 V, 85 C.
 
 The minor findings: the ready time after a supply dip (2.06 to 2.08 us at slow) is for the datasheet, which is not written yet (``datasheet``), and the assistant's residual of 0.245 against 0.25 at tt with high passives is recorded in ``doc/long_runs.rst`` as the row's margin.

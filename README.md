@@ -64,13 +64,17 @@ Later in the half clock both cases drift together, because the op-amp also feeds
 While EN is low the bias is off, the clock is gated, every DAC and input switch is open, and the integrators are held in reset.
 When EN rises the bias starts at once, the sequencer synchronises EN with two flops, holds RST for 40 clocks and raises READY 16 clocks after RST falls.
 The bias block also kicks int1's bias line down by about 1 V as EN rises, through a 3.5 pF capacitor that recharges within 50 ns of EN falling, so a wake after a short power-down starts as fast as one after a long power-down (the `wake2` runs at slow after 50, 150 and 300 ns).
-READY therefore comes 59 clock edges (1.476 us at 40 MHz) after EN.
+READY therefore rises on the 59th rising clock edge after EN, 1.47 us after it at 40 MHz, at tt, slow and fast and at 1.71 V and 85 C (the `wake` runs).
 A power-on reset holds the sequencer in reset while the supply is low, because its flops would otherwise keep or invent a count.
-While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.687 V rising, with 12 to 13 mV of hysteresis (the `por` bench of the CI run in Results), above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 1.0 uA at tt and 1.3 uA at fast. Over 20 fixed-seed mismatch samples its rising trip has a sigma of 2.4 mV at slow.
+While EN is high a level detector compares a poly divider of VDD with VCM and trips at about 1.689 V rising, with about 10 mV of hysteresis, above the lowest supply at which the whole circuit still converts (1.68 V at slow); it draws about 1.6 uA at tt and 2.1 uA at fast. Over 20 fixed-seed mismatch samples its rising trip has a sigma of 2.7 mV at slow.
+The comparator's mirror waits at VCM while EN is low, so after an enable it settles from the side that reads a good supply, and an enable anywhere from 1.71 to 1.89 V never pulls PORB low (the `por_enable` bench at tt, slow and fast, at -40, 27 and 85 C).
 A reference-free RC detector covers power-up while EN is low.
+With EN high the detector needs VCM at 0.9 V, so hold EN low until VCM is up.
+On a 100 us supply ramp with EN tied high and VCM rising with it as half the supply, the RC delay alone released PORB at 0.90 V at tt, 1.07 V at slow and 0.74 V at fast, and READY would follow 59 clocks later on a supply that cannot convert; with VCM present PORB is released at the trip.
 A dip below the falling trip resets the sequencer, and READY falls within 4 clocks.
-An enable at a supply below the trip releases the sequencer for 0.20 to 0.32 us, until the comparator has decided, far short of the 43 clocks before RST falls; the `por_ramps` bench enables the macro at 1.60 V and holds READY low throughout.
-After the supply returns, the detector releases the sequencer 0.33 us later at tt and 0.5 us later at slow (the `por_dips` runs in CI), and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY.
+An enable at a supply below the trip releases the sequencer for about 0.3 us at 1.60 V, until the comparator has decided, far short of the 43 clocks before RST falls; the `por_ramps` bench enables the macro at 1.60 V and holds READY low throughout.
+After the supply returns, the detector releases the sequencer 0.15 to 0.20 us later at tt, 0.29 to 0.32 us at slow and 0.10 to 0.14 us at fast (the `por_dips` runs), and READY follows 59 clocks after that; the `por_dip` bench holds the whole circuit to the wake limits of mean, swing and range over the 256 clocks after that READY, which comes 1.68, 1.84 and 1.63 us after the supply returns at tt, slow and fast.
+The figures of this section come from `signoff sim` runs of the benches it names on commit 183d103, and those of the VCM ramp from the `por` bench of commit 8f2d852.
 The sequencer's clock stops once READY is high.
 
 ## The sequencer on its own
@@ -142,11 +146,11 @@ It prints the worst difference of the sinc2 means over the 256 clocks after READ
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | analog in | 0.9 V common mode, ±0.25 V per side at full scale |
-| VREFP, VREFN, VCM | reference in | 1.15 V, 0.65 V and 0.9 V; VCM also sets the power-on reset's trip |
+| VREFP, VREFN, VCM | reference in | 1.15 V, 0.65 V and 0.9 V; VCM also sets the power-on reset's trip, so it must be up before EN rises |
 | CLK | in | 40 MHz, full swing |
 | EN | in | high to convert, low to power down, asynchronous |
 | DOUT | out | bitstream, 1 for a positive input, changes after CLK falls |
-| READY | out | high once the bitstream is valid; rises 0.7 to 1.2 ns after the 59th rising CLK edge after EN, and falls when EN falls or within 4 clocks of the supply falling below the reset's trip |
+| READY | out | high once the bitstream is valid; rises 0.67 to 1.18 ns after the 59th rising CLK edge after EN with 20 fF on it (0.82 ns at tt, 1.18 ns at slow and 0.67 ns at fast, and 0.78 to 1.10 ns at 1.71 V and 85 C, in the `wake` runs of commit 183d103), and falls when EN falls or within 4 clocks of the supply falling below the reset's trip |
 
 ## Results
 
@@ -175,10 +179,6 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Op-amp 1 load gate before the release (project row) | at most 5 mV | 2.1 mV | slow | extracted |
 | Second wake after 300 ns off: ready time, mean error, swing (project rows) | 2 us, 2 %FS, 1.05 | 1.470 us, 0.06 %FS, 1.000 | slow, tt, every corner | extracted int1 |
 | Swing ratio with both integrators preloaded at a rail (project row) | at least 1.05 | 10.1 | tt | extracted int1 |
-| Power-on reset rising trip against the minimum working supply (project rows) | 1.65, 1.68, 1.50 V | 1.687, 1.688, 1.686 V | tt, slow, fast | schematic |
-| Power-on reset trip plus one hysteresis step (project row) | at most 1.71 V | 1.701 V | slow | schematic |
-| Power-on reset rising trip over 20 mismatch samples (project row) | at least 1.68 V | 1.682 V | slow | schematic |
-| Power-on reset trip plus one step over 20 mismatch samples (project row) | at most 1.71 V | 1.706 V | slow | schematic |
 | Wrong READY on ramps and dips, and after a dip on the whole circuit (project rows) | 0 | 0 | every corner | schematic, extracted int1 |
 | Late integrator swing over the ideal loop's (project row) | at least 0.4 | 0.58 | slow | extracted int1 |
 | Sequencer against its reference model, 92,380 cycles and 436 releases on each view | 0 mismatches | 0 | no corner | gate-level netlist and RTL, Icarus |
@@ -186,6 +186,18 @@ Worst means the worst of the tt, slow and fast corners of the specification unle
 | Sequencer's worst setup slack after the stock flow, 5% derate | at least 0 ns | 21.14 ns | slow Liberty | routed, extracted |
 | Sequencer's worst hold slack after the stock flow, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed, extracted |
 | Routing DRC, antenna, slew, capacitance, fanout, setup and hold violations | 0 | 0 | both Liberty corners | routed, extracted |
+
+The power-on reset's detector changed with commit 183d103, and its rows, with the wake rows at the low and hot end of the supply and temperature ranges, come from `signoff sim` runs of that commit at tt, slow and fast.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Power-on reset rising trip against the minimum working supply (project rows) | 1.65, 1.68, 1.50 V | 1.689, 1.689, 1.688 V | tt, slow, fast | schematic |
+| Power-on reset trip plus one hysteresis step (project row) | at most 1.71 V | 1.700 V | slow | schematic |
+| Power-on reset rising trip over 20 mismatch samples (project row) | at least 1.68 V | 1.683 V | slow | schematic |
+| Power-on reset trip plus one step over 20 mismatch samples (project row) | at most 1.71 V | 1.706 V | slow | schematic |
+| PORB low after an enable at 1.71, 1.8 and 1.89 V and -40, 27 and 85 C, and over 20 samples at slow, 1.71 V, -40 and 85 C (project rows) | 0 us | 0 us | every corner | schematic |
+| Time from enable to ready at 1.71 V and 85 C (project row) | at most 2 us | 1.470 us | slow | extracted int1 |
+| Mean error and swing ratio at 1.71 V and 85 C (project rows) | 2 %FS, 1.05 | 0.06 %FS, 1.000 | fast, every corner | extracted int1 |
 
 The rows of the loop model, its agreement and the `isi` bench came later. Their figures come from the clean-clone run of `.ci/run` on commit 282c207 (2574 s and 252.9 CPU minutes in `make test`, `SIGNOFF OPEN` with every failing item on the pending list, the faults 3 of 3), whose circuit is that of this commit. Two unit tests of that run failed on a default bound too early to a missing table, which the next commit mends.
 
