@@ -54,7 +54,7 @@ flow:
 # Long runs outside CI: a coherent sine on the whole circuit, and the blocks at crossed corners
 SINE_CORNERS ?= tt slow
 CROSSINGS ?= ss_hot ff_cold tt_res_high tt_res_low
-CROSSING_BENCHES ?= bias loop1 loop2 assist comparator por por_ramps wake
+CROSSING_BENCHES ?= bias loop1 loop2 assist comparator por por_enable por_ramps wake
 
 # Each record takes over an hour on one core, so every corner and amplitude runs at once.
 sine: build/nyadel_seq.spice layout

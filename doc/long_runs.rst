@@ -400,6 +400,12 @@ limit of 0.25, the closest of any corner, and its cause has not been separated y
 low passives int1 reaches 1.34 V, 60 mV inside the 1.4 V bound of the swing measurement, because the integrators'
 time constants are 11% short there. No case failed, so no row was added for the crossings.
 
+The power-on reset changed with commit 183d103, and its ``por``, ``por_enable`` and ``por_ramps`` benches ran
+again at the four crossings on commit e5daabe. The rising trip read 1.6887 to 1.6892 V at ss_hot, ff_cold and
+tt with high and low passives, the trip plus one step at most 1.700 V, no ramp case was invalid, and PORB stayed high after every enable at 1.71, 1.8 and 1.89 V and -40, 27 and 85 C. The
+detector drew 1.42, 1.70, 1.45 and 1.90 uA while enabled. The whole circuit was not run at the crossings on that
+commit.
+
 The whole circuit's return from deeper dips
 -------------------------------------------
 

@@ -119,6 +119,7 @@ def clock_period(time, clock, level):
 
 def final_release(time, vdd, porb):
     """Supply at PORB's last rise, after which it stays high."""
+    # against half the supply even below LOGIC_SUPPLY, where this release can lie
     margin = porb - vdd / 2
     rises = crossings(time, margin, 0.0, rising=True)
     if len(rises) == 0 or margin[-1] <= 0:
