@@ -156,11 +156,12 @@ def measure_enable(columns):
     rises, falls = edges(time, vdd, columns["en"])
     if len(rises) < ENABLES:
         raise MeasurementError(f"EN rises {len(rises)} times, not {ENABLES}")
+    porb = logic_margin(vdd, columns["porb"])
     worst, lowest = 0.0, np.inf
     for rise in rises:
         later = falls[falls > rise]
         stop = later[0] if len(later) else time[-1]
-        worst = max(worst, low_time(time, logic_margin(vdd, columns["porb"]), rise, stop))
+        worst = max(worst, low_time(time, porb, rise, stop))
         lowest = min(lowest, window_low(time, columns["outc"], rise, stop))
     return {"porb_low_us": worst * 1e6, "comparator_low_v": lowest}
 
