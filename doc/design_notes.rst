@@ -620,7 +620,9 @@ CI time on a slower machine
 
    Commit fefe780 runs the ``model`` and ``agreement`` commands one simulation at a time, the ``isi`` record
    first, so that signoff's count of runs is the count of simulations, and keeps ``-j 9``. Its clean-clone CI run
-   had not ended when this note was written, so its time is not known here.
+   had not ended when this note was written, so its time is not known here. The clean-clone CI run of commit
+   3917247, with the same commands and the power-on reset's new rows, took 3917 s and 440.5 CPU minutes in
+   ``make test``: 3326 s in the macro's spec check and 580 s in its fault check, with nothing else on the machine.
 
 isi record without a second quantizer
    The ``isi`` bench had a second quantizer on its own clock gate sampling SUMP and SUMN, for the comparator's
